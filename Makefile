@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/leoci.toml
 CORNER ?= typical
 
-.PHONY: deps rtl test typical bench signoff clean
+.PHONY: deps rtl test typical bench signoff clean layout
 
 deps:
 	@for tool in ngspice iverilog $(SIGNOFF); do \
@@ -20,14 +20,19 @@ rtl: build/leoci_encoder.vvp
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-typical: deps rtl
+typical: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) codes --corner typical
 
-bench: deps rtl
+bench: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: deps rtl
+signoff: deps rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
 	rm -rf build
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/leoci_frontend.tcl > magic.log 2>&1
+	$(or $(PYTHON_EXE),python3) layout/extblock.py build/layout/leoci_frontend.gds

@@ -5,28 +5,51 @@ leoci_clkgen block bench
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
 
-* clock source and buffer
+* clock source and buffer, as in the converter benches
 vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rclk clksrc clkbuf_in 50
-xclkn1 clkbuf_mid clkbuf_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclkp1 clkbuf_mid clkbuf_in vbench vbench sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xclkn2 clk clkbuf_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xclkp2 clk clkbuf_mid vbench vbench sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwire_clk clk 0 5f
+xclkn1 clkbuf_mid clkbuf_in 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclkp1 clkbuf_mid clkbuf_in vbench vbench sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xclkn2 clk clkbuf_mid 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xclkp2 clk clkbuf_mid vbench vbench sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 
 * power-down, asserted inside phi1 of the eleventh cycle
-vpd pd 0 pwl(0 0 41.5n 0 41.55n {vdd})
+vpd pdsrc 0 pwl(0 0 41.5n 0 41.55n {vdd})
+rpd pdsrc pd 50
 
 xdut vdda 0 clk pd phi1 phi1e1b phi1e2b phi2 strobe strobeb clkd leoci_clkgen
 
 * converter loads
-cload_phi1 phi1 0 100f
-cload_phi2 phi2 0 120f
-cload_e1b phi1e1b 0 40f
-cload_e2b phi1e2b 0 100f
-cload_strobe strobe 0 30f
-cload_strobeb strobeb 0 60f
-cload_clkd clkd 0 20f
+* each phase drives the switch devices themselves, channels held at the levels they see in the
+* converter. lumped capacitors missed part of the gate charge and put the first spacing 15 ps
+* above the converter's.
+vamp amp 0 {vdd-0.24}
+vcm cm 0 0.3
+vrefp refp 0 0.5
+vrefn refn 0 0.1
+
+* front-end offset switches, 5 amplifiers
+xe1b_sw amp phi1e1b amp vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cwire_e1b phi1e1b 0 20f
+
+* second-stage offset switches, 15 amplifiers
+xe2b_sw amp phi1e2b amp vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 m=30 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+cwire_e2b phi1e2b 0 40f
+
+* input switches, 20 um a side
+xphi1_sw cm phi1 cm 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=40 as=0.30p ad=0.30p ps=2.70u pd=2.70u
+cwire_phi1 phi1 0 40f
+
+* reference switches, 50 um to vrefp and 10 um to vrefn
+xphi2_swp refp phi2 refp 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=20 as=0.75p ad=0.75p ps=5.70u pd=5.70u
+xphi2_swn refn phi2 refn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=20 as=0.15p ad=0.15p ps=1.70u pd=1.70u
+cwire_phi2 phi2 0 40f
+
+* latch reset devices, 15 latches
+xstrobeb_sw 0 strobeb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=30 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+cwire_strobeb strobeb 0 30f
+
+cwire_clkd clkd 0 10f
 
 .save v(clk) v(pd) v(phi1) v(phi2) v(phi1e1b) v(phi1e2b) v(strobe) v(strobeb) v(clkd) i(vdda)
 .tran 2p 64n

@@ -3,6 +3,9 @@
 .include leoci_bench.inc
 .include leoci_logic.inc
 
+* trtol back to 7, as in the ramp
+.option xtrtol=7
+
 .param vdd=1.2 vddd=1.2 tclk=4n clklow=0
 .param vstart=-0.45 vstop=0.45 tstart=20n
 .param tramp={(vstop-vstart)/0.0125*tclk}

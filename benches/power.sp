@@ -3,6 +3,9 @@
 .include leoci_bench.inc
 .include leoci_logic.inc
 
+* trtol back to 7, as in the ramp
+.option xtrtol=7
+
 .param vdd=1.2 vddd=1.2 tclk=4n clklow=0 fin={13/64/tclk}
 
 VINP inp_src 0 sin(0.3 0.2 {fin})

@@ -47,7 +47,7 @@ XFLN12 fln1 fon cap_cmim w=1.6u l=1.6u
 XFLN13 fln1 fon cap_cmim w=1.6u l=1.6u
 XFLN14 fln1 fon cap_cmim w=1.6u l=1.6u
 XFLA1 vdda 0 vbn flp1 fln1 flop1 flon1 0 leoci_s2_amp
-XFLL1 vdda 0 vbn flon1 flop1 vdda flt1 leoci_latch
+XFLL1 vdda 0 vbn flon1 flop1 0 0 vdda flt1 leoci_latch
 XFLP21 flp2 fop cap_cmim w=1.6u l=1.6u
 XFLP22 flp2 fop cap_cmim w=1.6u l=1.6u
 XFLP23 flp2 fop cap_cmim w=1.6u l=1.6u
@@ -57,7 +57,7 @@ XFLN22 fln2 fon cap_cmim w=1.6u l=1.6u
 XFLN23 fln2 fon cap_cmim w=1.6u l=1.6u
 XFLN24 fln2 fon cap_cmim w=1.6u l=1.6u
 XFLA2 vdda 0 vbn flp2 fln2 flop2 flon2 0 leoci_s2_amp
-XFLL2 vdda 0 vbn flon2 flop2 vdda flt2 leoci_latch
+XFLL2 vdda 0 vbn flon2 flop2 0 0 vdda flt2 leoci_latch
 XFLP31 flp3 fop cap_cmim w=1.6u l=1.6u
 XFLP32 flp3 fop cap_cmim w=1.6u l=1.6u
 XFLP33 flp3 fop cap_cmim w=1.6u l=1.6u
@@ -67,7 +67,7 @@ XFLN32 fln3 fon cap_cmim w=1.6u l=1.6u
 XFLN33 fln3 fon cap_cmim w=1.6u l=1.6u
 XFLN34 fln3 fon cap_cmim w=1.6u l=1.6u
 XFLA3 vdda 0 vbn flp3 fln3 flop3 flon3 0 leoci_s2_amp
-XFLL3 vdda 0 vbn flon3 flop3 vdda flt3 leoci_latch
+XFLL3 vdda 0 vbn flon3 flop3 0 0 vdda flt3 leoci_latch
 XFLP41 flp4 fop cap_cmim w=1.6u l=1.6u
 XFLP42 flp4 fop cap_cmim w=1.6u l=1.6u
 XFLP43 flp4 fop cap_cmim w=1.6u l=1.6u
@@ -77,7 +77,7 @@ XFLN42 fln4 fon cap_cmim w=1.6u l=1.6u
 XFLN43 fln4 fon cap_cmim w=1.6u l=1.6u
 XFLN44 fln4 fon cap_cmim w=1.6u l=1.6u
 XFLA4 vdda 0 vbn flp4 fln4 flop4 flon4 0 leoci_s2_amp
-XFLL4 vdda 0 vbn flon4 flop4 vdda flt4 leoci_latch
+XFLL4 vdda 0 vbn flon4 flop4 0 0 vdda flt4 leoci_latch
 
 * second-stage loop, its own switches open and the loop closed outside
 XS2 vdda 0 vbn sgp sgn sop son vdda leoci_s2_amp
@@ -87,7 +87,7 @@ VSPROBEP sxp sgp dc 0 ac 0
 VSPROBEN sxn sgn dc 0 ac 0
 ISINJP 0 sxp dc 0 ac 0
 ISINJN 0 sxn dc 0 ac 0
-XSL vdda 0 vbn son sop vdda st leoci_latch
+XSL vdda 0 vbn son sop 0 0 vdda st leoci_latch
 
 * its source, a front-end amplifier storing its offset, with four of its sixteen units here
 XSCP1 sgp dop cap_cmim w=1.6u l=1.6u
@@ -133,6 +133,16 @@ XDCN3 dgn dbn cap_cmim w=2.4u l=2.4u
 XDCN4 dgn dbn cap_cmim w=2.4u l=2.4u
 XDSN dbn vdda vinn 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=10.8u pd=10.8u
 XDA vdda 0 vbn dgp dgn dop don 0 leoci_fe_amp
+
+* wiring of a drawn slice, from the extracted front end (about 20 ff on each input, 34 ff on each output)
+CWFGP fgp 0 20f
+CWFGN fgn 0 20f
+CWFOP fop 0 34f
+CWFON fon 0 34f
+CWDGP dgp 0 20f
+CWDGN dgn 0 20f
+CWDOP dop 0 34f
+CWDON don 0 34f
 
 * whole converter for the gains at the strobe instant, input 0.4 lsb above slice 2
 VDDD vddd 0 {vddd}
@@ -224,8 +234,18 @@ meas tran fe_c find fe_out at=$&tc
 meas tran s2_a find s2_out at=$&td
 meas tran s2_b find s2_out at=$&te
 meas tran s2_c find s2_out at=$&tf
-let tau1_ps = -250 / ln((fe_c - fe_b) / (fe_b - fe_a))
-let tau2_ps = -250 / ln((s2_c - s2_b) / (s2_b - s2_a))
-print k1 a1 k2 a2 gain_strobe tau1_ps tau2_ps
+print k1 a1 k2 a2 gain_strobe
+
+* a settling that overshoots has no single time constant, and is not fitted
+let ratio1 = (fe_c - fe_b) / (fe_b - fe_a)
+let ratio2 = (s2_c - s2_b) / (s2_b - s2_a)
+if ratio1 > 0
+  let tau1_ps = -250 / ln(ratio1)
+  print tau1_ps
+end
+if ratio2 > 0
+  let tau2_ps = -250 / ln(ratio2)
+  print tau2_ps
+end
 .endc
 

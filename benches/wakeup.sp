@@ -3,6 +3,9 @@
 .include leoci_bench.inc
 .include leoci_logic.inc
 
+* trtol back to 7, as in the ramp
+.option xtrtol=7
+
 .param vdd=1.2 vddd=1.2 tclk=4n clklow=0
 .param vfar=-0.275 vtarget=0.075 tdown=50n trelease=110n tstop=170n
 

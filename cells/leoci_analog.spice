@@ -32,21 +32,21 @@ XS2_14 VDDA VSSA VBN SP14 SN14 OP14 ON14 PHI1E2B leoci_s2_amp
 XS2_15 VDDA VSSA VBN SP15 SN15 OP15 ON15 PHI1E2B leoci_s2_amp
 
 * latches, crossed because the chain amplifies the level less the input
-XL1 VDDA VSSA VBN ON1 OP1 STROBEB T0 leoci_latch
-XL2 VDDA VSSA VBN ON2 OP2 STROBEB T1 leoci_latch
-XL3 VDDA VSSA VBN ON3 OP3 STROBEB T2 leoci_latch
-XL4 VDDA VSSA VBN ON4 OP4 STROBEB T3 leoci_latch
-XL5 VDDA VSSA VBN ON5 OP5 STROBEB T4 leoci_latch
-XL6 VDDA VSSA VBN ON6 OP6 STROBEB T5 leoci_latch
-XL7 VDDA VSSA VBN ON7 OP7 STROBEB T6 leoci_latch
-XL8 VDDA VSSA VBN ON8 OP8 STROBEB T7 leoci_latch
-XL9 VDDA VSSA VBN ON9 OP9 STROBEB T8 leoci_latch
-XL10 VDDA VSSA VBN ON10 OP10 STROBEB T9 leoci_latch
-XL11 VDDA VSSA VBN ON11 OP11 STROBEB T10 leoci_latch
-XL12 VDDA VSSA VBN ON12 OP12 STROBEB T11 leoci_latch
-XL13 VDDA VSSA VBN ON13 OP13 STROBEB T12 leoci_latch
-XL14 VDDA VSSA VBN ON14 OP14 STROBEB T13 leoci_latch
-XL15 VDDA VSSA VBN ON15 OP15 STROBEB T14 leoci_latch
+XL1 VDDA VSSA VBN ON1 OP1 PHI2 STROBE STROBEB T0 leoci_latch
+XL2 VDDA VSSA VBN ON2 OP2 PHI2 STROBE STROBEB T1 leoci_latch
+XL3 VDDA VSSA VBN ON3 OP3 PHI2 STROBE STROBEB T2 leoci_latch
+XL4 VDDA VSSA VBN ON4 OP4 PHI2 STROBE STROBEB T3 leoci_latch
+XL5 VDDA VSSA VBN ON5 OP5 PHI2 STROBE STROBEB T4 leoci_latch
+XL6 VDDA VSSA VBN ON6 OP6 PHI2 STROBE STROBEB T5 leoci_latch
+XL7 VDDA VSSA VBN ON7 OP7 PHI2 STROBE STROBEB T6 leoci_latch
+XL8 VDDA VSSA VBN ON8 OP8 PHI2 STROBE STROBEB T7 leoci_latch
+XL9 VDDA VSSA VBN ON9 OP9 PHI2 STROBE STROBEB T8 leoci_latch
+XL10 VDDA VSSA VBN ON10 OP10 PHI2 STROBE STROBEB T9 leoci_latch
+XL11 VDDA VSSA VBN ON11 OP11 PHI2 STROBE STROBEB T10 leoci_latch
+XL12 VDDA VSSA VBN ON12 OP12 PHI2 STROBE STROBEB T11 leoci_latch
+XL13 VDDA VSSA VBN ON13 OP13 PHI2 STROBE STROBEB T12 leoci_latch
+XL14 VDDA VSSA VBN ON14 OP14 PHI2 STROBE STROBEB T13 leoci_latch
+XL15 VDDA VSSA VBN ON15 OP15 PHI2 STROBE STROBEB T14 leoci_latch
 
 * wiring
 CWVBN VBN VSSA 50f
@@ -54,6 +54,7 @@ CWPHI1 PHI1 VSSA 40f
 CWPHI2 PHI2 VSSA 40f
 CWPHI1E1B PHI1E1B VSSA 20f
 CWPHI1E2B PHI1E2B VSSA 40f
+CWSTROBE STROBE VSSA 30f
 CWSTROBEB STROBEB VSSA 30f
 CWCLKD CLKD VSSA 10f
 .ends leoci_analog

@@ -18,28 +18,29 @@ xclkddrv_p CLKD clkd_pre VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.
 
 * opening taps
 * the end of phi1 is timed from clkn. phi1e1b opens on clkn itself, phi1e2b on open_e2 and
-* phi1 on open_phi1. the long nmos of slow keeps both spacings within 30 to 60 ps over corners.
-xslow_n slow clkn VSSA VSSA sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                      $ long channel, little corner spread
+* phi1 on open_phi1. a 0.3 um nmos on slow left the spacings 1.5 times longer at slow_hot, and
+* short channels spread most at slow_cold and fast_hot, so 0.2 um is used.
+xslow_n slow clkn VSSA VSSA sg13_lv_nmos w=1.8u l=0.2u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u                  $ balances voltage and temperature spread
 xslow_p slow clkn VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u                 $ resets at phi1 start
 xtape2_n open_e2 slow VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u             $ resets at phi1 start
 xtape2_p open_e2 slow VDDA VDDA sg13_lv_pmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u             $ fast rise opens phi1e2b
 xtapphi1_n open_phi1 slow VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u         $ resets at phi1 start
-xtapphi1_p open_phi1 slow VDDA VDDA sg13_lv_pmos w=2u l=0.17u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             $ length trims phi1e2b to phi1
+xtapphi1_p open_phi1 slow VDDA VDDA sg13_lv_pmos w=2.1u l=0.17u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u         $ length trims phi1e2b to phi1
 
 * front-end offset phase
-xe1_n1 e1_on PHI2 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u                 $ as the clkn device
-xe1_n2 e1_on clkn VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u                 $ fall opens phi1e1b first
-xe1_p2 e1_stack clkn VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                  $ series pair, closing edge only
-xe1_p1 e1_on PHI2 e1_stack VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                 $ series pair, closing edge only
-xe1drv_n PHI1E1B e1_on VSSA VSSA sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u              $ 40 ff load, 60 ps edges
-xe1drv_p PHI1E1B e1_on VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u               $ matched rise
+xe1_n1 e1_on PHI2 VSSA VSSA sg13_lv_nmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u                $ as the clkn device
+xe1_n2 e1_on clkn VSSA VSSA sg13_lv_nmos w=1.95u l=0.13u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u                $ fall opens phi1e1b, width sets the first spacing
+xe1_p2 e1_stack clkn VDDA VDDA sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u                 $ series pair, closing edge only
+xe1_p1 e1_on PHI2 e1_stack VDDA sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u                $ series pair, closing edge only
+xe1drv_n PHI1E1B e1_on VSSA VSSA sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u               $ ten switch gates and 20 ff, 60 ps edges
+xe1drv_p PHI1E1B e1_on VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u             $ matched rise
 
 * second-stage offset phase
 xe2_n1 e2_on PHI2 VSSA VSSA sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u                 $ as the open_e2 device
 xe2_n2 e2_on open_e2 VSSA VSSA sg13_lv_nmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u              $ fall opens phi1e2b
 xe2_p2 e2_stack open_e2 VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u              $ series pair into 40 ff of driver
 xe2_p1 e2_on PHI2 e2_stack VDDA sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u                $ series pair into 40 ff of driver
-xe2drv_n PHI1E2B e2_on VSSA VSSA sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u              $ 100 ff load, 60 ps edges
+xe2drv_n PHI1E2B e2_on VSSA VSSA sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u              $ thirty switch gates and 40 ff, 60 ps edges
 xe2drv_p PHI1E2B e2_on VDDA VDDA sg13_lv_pmos w=19u l=0.13u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u            $ matched rise
 
 * input phase
@@ -51,7 +52,7 @@ xp1_p2 p1_stack open_phi1 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0
 xp1_p1 phi1_on PHI2 p1_stack VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u               $ series pair, sets the start gap
 xp1pre_n phi1_pre phi1_on VSSA VSSA sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u         $ fanout of two into the driver
 xp1pre_p phi1_pre phi1_on VDDA VDDA sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u          $ twice the nmos
-xp1drv_n PHI1 phi1_pre VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u               $ 100 ff load, 60 ps edges
+xp1drv_n PHI1 phi1_pre VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u               $ input switch gates and 40 ff, 60 ps edges
 xp1drv_p PHI1 phi1_pre VDDA VDDA sg13_lv_pmos w=19u l=0.13u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u            $ matched rise
 
 * reference phase
@@ -61,7 +62,7 @@ xp2_p2 p2_stack clk_run VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.1
 xp2_p1 phi2_on PHI1 p2_stack VDDA sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u              $ series pair, sets the end gap
 xp2pre_n phi2_pre phi2_on VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u             $ fanout of three into the driver
 xp2pre_p phi2_pre phi2_on VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u            $ twice the nmos
-xp2drv_n PHI2 phi2_pre VSSA VSSA sg13_lv_nmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u            $ 120 ff load, 60 ps edges
+xp2drv_n PHI2 phi2_pre VSSA VSSA sg13_lv_nmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u            $ reference switch gates and 40 ff, 60 ps edges
 xp2drv_p PHI2 phi2_pre VDDA VDDA sg13_lv_pmos w=26u l=0.13u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u             $ matched rise
 
 * strobe delay
@@ -77,9 +78,9 @@ xstrobe_n1 strobe_pre line3 strobe_stack VSSA sg13_lv_nmos w=2.5u l=0.13u ng=1 a
 xstrobe_n2 strobe_stack phi2_on VSSA VSSA sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u     $ series pair into the driver
 xstrobe_p1 strobe_pre line3 VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u         $ as the reset device
 xstrobe_p2 strobe_pre phi2_on VDDA VDDA sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u       $ resets strobe with phi2
-xstrobedrv_n STROBE strobe_pre VSSA VSSA sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u    $ 30 ff plus the strobeb driver
+xstrobedrv_n STROBE strobe_pre VSSA VSSA sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u    $ the strobeb driver alone
 xstrobedrv_p STROBE strobe_pre VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u      $ matched rise
-xstrobebdrv_n STROBEB STROBE VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u          $ 60 ff load, 60 ps edges
+xstrobebdrv_n STROBEB STROBE VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u          $ latch reset gates and 30 ff, 60 ps edges
 xstrobebdrv_p STROBEB STROBE VDDA VDDA sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u       $ matched rise
 
 * wiring

@@ -20,10 +20,4 @@ XM5 INN PHIB OUTP VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8
 XC1 INP OUTP cap_cmim w=1.2u l=1.2u $ about cgd of xm1
 XC2 INN OUTN cap_cmim w=1.2u l=1.2u $ about cgd of xm2
 
-* wiring
-CW1 OUTP VSSA 6f
-CW2 OUTN VSSA 6f
-CW3 INP VSSA 3f
-CW4 INN VSSA 3f
-CW5 TAIL VSSA 2f
 .ends leoci_fe_amp

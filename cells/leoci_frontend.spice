@@ -10,37 +10,31 @@ XCP03 GP0 BP0B cap_cmim w=2.4u l=2.4u
 XCP04 GP0 BP0B cap_cmim w=2.4u l=2.4u
 XSP0B BP0B PHI1 VINP VSSA sg13_lv_nmos w=4u l=0.13u ng=4 as=1.20p ad=1.20p ps=10.80u pd=10.80u $ 1 um a unit, tau under 150 ps at slow
 XRP0B BP0B PHI2 VREFN VSSA sg13_lv_nmos w=2u l=0.13u ng=4 as=0.60p ad=0.60p ps=6.80u pd=6.80u $ 0.5 um a unit, vrefn at 0.1 v
-CWP0B BP0B VSSA 8f
 XCN01 GN0 BN0B cap_cmim w=2.4u l=2.4u $ cu1 9 ff, sets input cap and ktc
 XCN02 GN0 BN0B cap_cmim w=2.4u l=2.4u
 XCN03 GN0 BN0B cap_cmim w=2.4u l=2.4u
 XCN04 GN0 BN0B cap_cmim w=2.4u l=2.4u
 XSN0B BN0B PHI1 VINN VSSA sg13_lv_nmos w=4u l=0.13u ng=4 as=1.20p ad=1.20p ps=10.80u pd=10.80u $ 1 um a unit, tau under 150 ps at slow
 XRN0B BN0B PHI2 VREFP VSSA sg13_lv_nmos w=10u l=0.13u ng=4 as=3.00p ad=3.00p ps=22.80u pd=22.80u $ 2.5 um a unit, vrefp at 0.5 v leaves little overdrive
-CWN0B BN0B VSSA 8f
 XA0 VDDA VSSA VBN GP0 GN0 OP0 ON0 PHI1E1B leoci_fe_amp
 
 * slice 1, level -200 mv: 1 of 4 units to vrefp on the p side
 XCP11 GP1 BP1A cap_cmim w=2.4u l=2.4u $ cu1 9 ff, sets input cap and ktc
 XSP1A BP1A PHI1 VINP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.30p ad=0.30p ps=2.70u pd=2.70u $ 1 um a unit, tau under 150 ps at slow
 XRP1A BP1A PHI2 VREFP VSSA sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.75p ad=0.75p ps=5.70u pd=5.70u $ 2.5 um a unit, vrefp at 0.5 v leaves little overdrive
-CWP1A BP1A VSSA 2f
 XCP12 GP1 BP1B cap_cmim w=2.4u l=2.4u
 XCP13 GP1 BP1B cap_cmim w=2.4u l=2.4u
 XCP14 GP1 BP1B cap_cmim w=2.4u l=2.4u
 XSP1B BP1B PHI1 VINP VSSA sg13_lv_nmos w=3u l=0.13u ng=3 as=0.90p ad=0.90p ps=8.10u pd=8.10u $ 1 um a unit, tau under 150 ps at slow
 XRP1B BP1B PHI2 VREFN VSSA sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.45p ad=0.45p ps=5.10u pd=5.10u $ 0.5 um a unit, vrefn at 0.1 v
-CWP1B BP1B VSSA 6f
 XCN11 GN1 BN1A cap_cmim w=2.4u l=2.4u $ cu1 9 ff, sets input cap and ktc
 XSN1A BN1A PHI1 VINN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.30p ad=0.30p ps=2.70u pd=2.70u $ 1 um a unit, tau under 150 ps at slow
 XRN1A BN1A PHI2 VREFN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.70u pd=1.70u $ 0.5 um a unit, vrefn at 0.1 v
-CWN1A BN1A VSSA 2f
 XCN12 GN1 BN1B cap_cmim w=2.4u l=2.4u
 XCN13 GN1 BN1B cap_cmim w=2.4u l=2.4u
 XCN14 GN1 BN1B cap_cmim w=2.4u l=2.4u
 XSN1B BN1B PHI1 VINN VSSA sg13_lv_nmos w=3u l=0.13u ng=3 as=0.90p ad=0.90p ps=8.10u pd=8.10u $ 1 um a unit, tau under 150 ps at slow
 XRN1B BN1B PHI2 VREFP VSSA sg13_lv_nmos w=7.5u l=0.13u ng=3 as=2.25p ad=2.25p ps=17.10u pd=17.10u $ 2.5 um a unit, vrefp at 0.5 v leaves little overdrive
-CWN1B BN1B VSSA 6f
 XA1 VDDA VSSA VBN GP1 GN1 OP1 ON1 PHI1E1B leoci_fe_amp
 
 * slice 2, level +0 mv: 2 of 4 units to vrefp on the p side
@@ -48,22 +42,18 @@ XCP21 GP2 BP2A cap_cmim w=2.4u l=2.4u $ cu1 9 ff, sets input cap and ktc
 XCP22 GP2 BP2A cap_cmim w=2.4u l=2.4u
 XSP2A BP2A PHI1 VINP VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.60p ad=0.60p ps=5.40u pd=5.40u $ 1 um a unit, tau under 150 ps at slow
 XRP2A BP2A PHI2 VREFP VSSA sg13_lv_nmos w=5u l=0.13u ng=2 as=1.50p ad=1.50p ps=11.40u pd=11.40u $ 2.5 um a unit, vrefp at 0.5 v leaves little overdrive
-CWP2A BP2A VSSA 4f
 XCP23 GP2 BP2B cap_cmim w=2.4u l=2.4u
 XCP24 GP2 BP2B cap_cmim w=2.4u l=2.4u
 XSP2B BP2B PHI1 VINP VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.60p ad=0.60p ps=5.40u pd=5.40u $ 1 um a unit, tau under 150 ps at slow
 XRP2B BP2B PHI2 VREFN VSSA sg13_lv_nmos w=1u l=0.13u ng=2 as=0.30p ad=0.30p ps=3.40u pd=3.40u $ 0.5 um a unit, vrefn at 0.1 v
-CWP2B BP2B VSSA 4f
 XCN21 GN2 BN2A cap_cmim w=2.4u l=2.4u $ cu1 9 ff, sets input cap and ktc
 XCN22 GN2 BN2A cap_cmim w=2.4u l=2.4u
 XSN2A BN2A PHI1 VINN VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.60p ad=0.60p ps=5.40u pd=5.40u $ 1 um a unit, tau under 150 ps at slow
 XRN2A BN2A PHI2 VREFN VSSA sg13_lv_nmos w=1u l=0.13u ng=2 as=0.30p ad=0.30p ps=3.40u pd=3.40u $ 0.5 um a unit, vrefn at 0.1 v
-CWN2A BN2A VSSA 4f
 XCN23 GN2 BN2B cap_cmim w=2.4u l=2.4u
 XCN24 GN2 BN2B cap_cmim w=2.4u l=2.4u
 XSN2B BN2B PHI1 VINN VSSA sg13_lv_nmos w=2u l=0.13u ng=2 as=0.60p ad=0.60p ps=5.40u pd=5.40u $ 1 um a unit, tau under 150 ps at slow
 XRN2B BN2B PHI2 VREFP VSSA sg13_lv_nmos w=5u l=0.13u ng=2 as=1.50p ad=1.50p ps=11.40u pd=11.40u $ 2.5 um a unit, vrefp at 0.5 v leaves little overdrive
-CWN2B BN2B VSSA 4f
 XA2 VDDA VSSA VBN GP2 GN2 OP2 ON2 PHI1E1B leoci_fe_amp
 
 * slice 3, level +200 mv: 3 of 4 units to vrefp on the p side
@@ -72,21 +62,17 @@ XCP32 GP3 BP3A cap_cmim w=2.4u l=2.4u
 XCP33 GP3 BP3A cap_cmim w=2.4u l=2.4u
 XSP3A BP3A PHI1 VINP VSSA sg13_lv_nmos w=3u l=0.13u ng=3 as=0.90p ad=0.90p ps=8.10u pd=8.10u $ 1 um a unit, tau under 150 ps at slow
 XRP3A BP3A PHI2 VREFP VSSA sg13_lv_nmos w=7.5u l=0.13u ng=3 as=2.25p ad=2.25p ps=17.10u pd=17.10u $ 2.5 um a unit, vrefp at 0.5 v leaves little overdrive
-CWP3A BP3A VSSA 6f
 XCP34 GP3 BP3B cap_cmim w=2.4u l=2.4u
 XSP3B BP3B PHI1 VINP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.30p ad=0.30p ps=2.70u pd=2.70u $ 1 um a unit, tau under 150 ps at slow
 XRP3B BP3B PHI2 VREFN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.70u pd=1.70u $ 0.5 um a unit, vrefn at 0.1 v
-CWP3B BP3B VSSA 2f
 XCN31 GN3 BN3A cap_cmim w=2.4u l=2.4u $ cu1 9 ff, sets input cap and ktc
 XCN32 GN3 BN3A cap_cmim w=2.4u l=2.4u
 XCN33 GN3 BN3A cap_cmim w=2.4u l=2.4u
 XSN3A BN3A PHI1 VINN VSSA sg13_lv_nmos w=3u l=0.13u ng=3 as=0.90p ad=0.90p ps=8.10u pd=8.10u $ 1 um a unit, tau under 150 ps at slow
 XRN3A BN3A PHI2 VREFN VSSA sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.45p ad=0.45p ps=5.10u pd=5.10u $ 0.5 um a unit, vrefn at 0.1 v
-CWN3A BN3A VSSA 6f
 XCN34 GN3 BN3B cap_cmim w=2.4u l=2.4u
 XSN3B BN3B PHI1 VINN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.30p ad=0.30p ps=2.70u pd=2.70u $ 1 um a unit, tau under 150 ps at slow
 XRN3B BN3B PHI2 VREFP VSSA sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.75p ad=0.75p ps=5.70u pd=5.70u $ 2.5 um a unit, vrefp at 0.5 v leaves little overdrive
-CWN3B BN3B VSSA 2f
 XA3 VDDA VSSA VBN GP3 GN3 OP3 ON3 PHI1E1B leoci_fe_amp
 
 * slice 4, level +400 mv: 4 of 4 units to vrefp on the p side
@@ -96,14 +82,12 @@ XCP43 GP4 BP4A cap_cmim w=2.4u l=2.4u
 XCP44 GP4 BP4A cap_cmim w=2.4u l=2.4u
 XSP4A BP4A PHI1 VINP VSSA sg13_lv_nmos w=4u l=0.13u ng=4 as=1.20p ad=1.20p ps=10.80u pd=10.80u $ 1 um a unit, tau under 150 ps at slow
 XRP4A BP4A PHI2 VREFP VSSA sg13_lv_nmos w=10u l=0.13u ng=4 as=3.00p ad=3.00p ps=22.80u pd=22.80u $ 2.5 um a unit, vrefp at 0.5 v leaves little overdrive
-CWP4A BP4A VSSA 8f
 XCN41 GN4 BN4A cap_cmim w=2.4u l=2.4u $ cu1 9 ff, sets input cap and ktc
 XCN42 GN4 BN4A cap_cmim w=2.4u l=2.4u
 XCN43 GN4 BN4A cap_cmim w=2.4u l=2.4u
 XCN44 GN4 BN4A cap_cmim w=2.4u l=2.4u
 XSN4A BN4A PHI1 VINN VSSA sg13_lv_nmos w=4u l=0.13u ng=4 as=1.20p ad=1.20p ps=10.80u pd=10.80u $ 1 um a unit, tau under 150 ps at slow
 XRN4A BN4A PHI2 VREFN VSSA sg13_lv_nmos w=2u l=0.13u ng=4 as=0.60p ad=0.60p ps=6.80u pd=6.80u $ 0.5 um a unit, vrefn at 0.1 v
-CWN4A BN4A VSSA 8f
 XA4 VDDA VSSA VBN GP4 GN4 OP4 ON4 PHI1E1B leoci_fe_amp
 
 * interpolation, 4 cu2 units for each second-stage input
@@ -111,152 +95,122 @@ XIP11 SP1 OP0 cap_cmim w=1.6u l=1.6u $ cu2 4 ff
 XIP12 SP1 OP0 cap_cmim w=1.6u l=1.6u
 XIP13 SP1 OP0 cap_cmim w=1.6u l=1.6u
 XIP14 SP1 OP1 cap_cmim w=1.6u l=1.6u
-CWSP1 SP1 VSSA 2f
 XIN11 SN1 ON0 cap_cmim w=1.6u l=1.6u $ cu2 4 ff
 XIN12 SN1 ON0 cap_cmim w=1.6u l=1.6u
 XIN13 SN1 ON0 cap_cmim w=1.6u l=1.6u
 XIN14 SN1 ON1 cap_cmim w=1.6u l=1.6u
-CWSN1 SN1 VSSA 2f
 XIP21 SP2 OP0 cap_cmim w=1.6u l=1.6u
 XIP22 SP2 OP0 cap_cmim w=1.6u l=1.6u
 XIP23 SP2 OP1 cap_cmim w=1.6u l=1.6u
 XIP24 SP2 OP1 cap_cmim w=1.6u l=1.6u
-CWSP2 SP2 VSSA 2f
 XIN21 SN2 ON0 cap_cmim w=1.6u l=1.6u
 XIN22 SN2 ON0 cap_cmim w=1.6u l=1.6u
 XIN23 SN2 ON1 cap_cmim w=1.6u l=1.6u
 XIN24 SN2 ON1 cap_cmim w=1.6u l=1.6u
-CWSN2 SN2 VSSA 2f
 XIP31 SP3 OP0 cap_cmim w=1.6u l=1.6u
 XIP32 SP3 OP1 cap_cmim w=1.6u l=1.6u
 XIP33 SP3 OP1 cap_cmim w=1.6u l=1.6u
 XIP34 SP3 OP1 cap_cmim w=1.6u l=1.6u
-CWSP3 SP3 VSSA 2f
 XIN31 SN3 ON0 cap_cmim w=1.6u l=1.6u
 XIN32 SN3 ON1 cap_cmim w=1.6u l=1.6u
 XIN33 SN3 ON1 cap_cmim w=1.6u l=1.6u
 XIN34 SN3 ON1 cap_cmim w=1.6u l=1.6u
-CWSN3 SN3 VSSA 2f
 XIP41 SP4 OP1 cap_cmim w=1.6u l=1.6u
 XIP42 SP4 OP1 cap_cmim w=1.6u l=1.6u
 XIP43 SP4 OP1 cap_cmim w=1.6u l=1.6u
 XIP44 SP4 OP1 cap_cmim w=1.6u l=1.6u
-CWSP4 SP4 VSSA 2f
 XIN41 SN4 ON1 cap_cmim w=1.6u l=1.6u
 XIN42 SN4 ON1 cap_cmim w=1.6u l=1.6u
 XIN43 SN4 ON1 cap_cmim w=1.6u l=1.6u
 XIN44 SN4 ON1 cap_cmim w=1.6u l=1.6u
-CWSN4 SN4 VSSA 2f
 XIP51 SP5 OP1 cap_cmim w=1.6u l=1.6u
 XIP52 SP5 OP1 cap_cmim w=1.6u l=1.6u
 XIP53 SP5 OP1 cap_cmim w=1.6u l=1.6u
 XIP54 SP5 OP2 cap_cmim w=1.6u l=1.6u
-CWSP5 SP5 VSSA 2f
 XIN51 SN5 ON1 cap_cmim w=1.6u l=1.6u
 XIN52 SN5 ON1 cap_cmim w=1.6u l=1.6u
 XIN53 SN5 ON1 cap_cmim w=1.6u l=1.6u
 XIN54 SN5 ON2 cap_cmim w=1.6u l=1.6u
-CWSN5 SN5 VSSA 2f
 XIP61 SP6 OP1 cap_cmim w=1.6u l=1.6u
 XIP62 SP6 OP1 cap_cmim w=1.6u l=1.6u
 XIP63 SP6 OP2 cap_cmim w=1.6u l=1.6u
 XIP64 SP6 OP2 cap_cmim w=1.6u l=1.6u
-CWSP6 SP6 VSSA 2f
 XIN61 SN6 ON1 cap_cmim w=1.6u l=1.6u
 XIN62 SN6 ON1 cap_cmim w=1.6u l=1.6u
 XIN63 SN6 ON2 cap_cmim w=1.6u l=1.6u
 XIN64 SN6 ON2 cap_cmim w=1.6u l=1.6u
-CWSN6 SN6 VSSA 2f
 XIP71 SP7 OP1 cap_cmim w=1.6u l=1.6u
 XIP72 SP7 OP2 cap_cmim w=1.6u l=1.6u
 XIP73 SP7 OP2 cap_cmim w=1.6u l=1.6u
 XIP74 SP7 OP2 cap_cmim w=1.6u l=1.6u
-CWSP7 SP7 VSSA 2f
 XIN71 SN7 ON1 cap_cmim w=1.6u l=1.6u
 XIN72 SN7 ON2 cap_cmim w=1.6u l=1.6u
 XIN73 SN7 ON2 cap_cmim w=1.6u l=1.6u
 XIN74 SN7 ON2 cap_cmim w=1.6u l=1.6u
-CWSN7 SN7 VSSA 2f
 XIP81 SP8 OP2 cap_cmim w=1.6u l=1.6u
 XIP82 SP8 OP2 cap_cmim w=1.6u l=1.6u
 XIP83 SP8 OP2 cap_cmim w=1.6u l=1.6u
 XIP84 SP8 OP2 cap_cmim w=1.6u l=1.6u
-CWSP8 SP8 VSSA 2f
 XIN81 SN8 ON2 cap_cmim w=1.6u l=1.6u
 XIN82 SN8 ON2 cap_cmim w=1.6u l=1.6u
 XIN83 SN8 ON2 cap_cmim w=1.6u l=1.6u
 XIN84 SN8 ON2 cap_cmim w=1.6u l=1.6u
-CWSN8 SN8 VSSA 2f
 XIP91 SP9 OP2 cap_cmim w=1.6u l=1.6u
 XIP92 SP9 OP2 cap_cmim w=1.6u l=1.6u
 XIP93 SP9 OP2 cap_cmim w=1.6u l=1.6u
 XIP94 SP9 OP3 cap_cmim w=1.6u l=1.6u
-CWSP9 SP9 VSSA 2f
 XIN91 SN9 ON2 cap_cmim w=1.6u l=1.6u
 XIN92 SN9 ON2 cap_cmim w=1.6u l=1.6u
 XIN93 SN9 ON2 cap_cmim w=1.6u l=1.6u
 XIN94 SN9 ON3 cap_cmim w=1.6u l=1.6u
-CWSN9 SN9 VSSA 2f
 XIP101 SP10 OP2 cap_cmim w=1.6u l=1.6u
 XIP102 SP10 OP2 cap_cmim w=1.6u l=1.6u
 XIP103 SP10 OP3 cap_cmim w=1.6u l=1.6u
 XIP104 SP10 OP3 cap_cmim w=1.6u l=1.6u
-CWSP10 SP10 VSSA 2f
 XIN101 SN10 ON2 cap_cmim w=1.6u l=1.6u
 XIN102 SN10 ON2 cap_cmim w=1.6u l=1.6u
 XIN103 SN10 ON3 cap_cmim w=1.6u l=1.6u
 XIN104 SN10 ON3 cap_cmim w=1.6u l=1.6u
-CWSN10 SN10 VSSA 2f
 XIP111 SP11 OP2 cap_cmim w=1.6u l=1.6u
 XIP112 SP11 OP3 cap_cmim w=1.6u l=1.6u
 XIP113 SP11 OP3 cap_cmim w=1.6u l=1.6u
 XIP114 SP11 OP3 cap_cmim w=1.6u l=1.6u
-CWSP11 SP11 VSSA 2f
 XIN111 SN11 ON2 cap_cmim w=1.6u l=1.6u
 XIN112 SN11 ON3 cap_cmim w=1.6u l=1.6u
 XIN113 SN11 ON3 cap_cmim w=1.6u l=1.6u
 XIN114 SN11 ON3 cap_cmim w=1.6u l=1.6u
-CWSN11 SN11 VSSA 2f
 XIP121 SP12 OP3 cap_cmim w=1.6u l=1.6u
 XIP122 SP12 OP3 cap_cmim w=1.6u l=1.6u
 XIP123 SP12 OP3 cap_cmim w=1.6u l=1.6u
 XIP124 SP12 OP3 cap_cmim w=1.6u l=1.6u
-CWSP12 SP12 VSSA 2f
 XIN121 SN12 ON3 cap_cmim w=1.6u l=1.6u
 XIN122 SN12 ON3 cap_cmim w=1.6u l=1.6u
 XIN123 SN12 ON3 cap_cmim w=1.6u l=1.6u
 XIN124 SN12 ON3 cap_cmim w=1.6u l=1.6u
-CWSN12 SN12 VSSA 2f
 XIP131 SP13 OP3 cap_cmim w=1.6u l=1.6u
 XIP132 SP13 OP3 cap_cmim w=1.6u l=1.6u
 XIP133 SP13 OP3 cap_cmim w=1.6u l=1.6u
 XIP134 SP13 OP4 cap_cmim w=1.6u l=1.6u
-CWSP13 SP13 VSSA 2f
 XIN131 SN13 ON3 cap_cmim w=1.6u l=1.6u
 XIN132 SN13 ON3 cap_cmim w=1.6u l=1.6u
 XIN133 SN13 ON3 cap_cmim w=1.6u l=1.6u
 XIN134 SN13 ON4 cap_cmim w=1.6u l=1.6u
-CWSN13 SN13 VSSA 2f
 XIP141 SP14 OP3 cap_cmim w=1.6u l=1.6u
 XIP142 SP14 OP3 cap_cmim w=1.6u l=1.6u
 XIP143 SP14 OP4 cap_cmim w=1.6u l=1.6u
 XIP144 SP14 OP4 cap_cmim w=1.6u l=1.6u
-CWSP14 SP14 VSSA 2f
 XIN141 SN14 ON3 cap_cmim w=1.6u l=1.6u
 XIN142 SN14 ON3 cap_cmim w=1.6u l=1.6u
 XIN143 SN14 ON4 cap_cmim w=1.6u l=1.6u
 XIN144 SN14 ON4 cap_cmim w=1.6u l=1.6u
-CWSN14 SN14 VSSA 2f
 XIP151 SP15 OP3 cap_cmim w=1.6u l=1.6u
 XIP152 SP15 OP4 cap_cmim w=1.6u l=1.6u
 XIP153 SP15 OP4 cap_cmim w=1.6u l=1.6u
 XIP154 SP15 OP4 cap_cmim w=1.6u l=1.6u
-CWSP15 SP15 VSSA 2f
 XIN151 SN15 ON3 cap_cmim w=1.6u l=1.6u
 XIN152 SN15 ON4 cap_cmim w=1.6u l=1.6u
 XIN153 SN15 ON4 cap_cmim w=1.6u l=1.6u
 XIN154 SN15 ON4 cap_cmim w=1.6u l=1.6u
-CWSN15 SN15 VSSA 2f
 
 * end-slice dummies, ten units so slices 0 and 4 see the sixteen units of the middle ones
 XDP01 OP0 VSSA cap_cmim w=1.6u l=1.6u
@@ -300,15 +254,4 @@ XDN48 ON4 VSSA cap_cmim w=1.6u l=1.6u
 XDN49 ON4 VSSA cap_cmim w=1.6u l=1.6u
 XDN410 ON4 VSSA cap_cmim w=1.6u l=1.6u
 
-* wiring
-CWO0P OP0 VSSA 8f
-CWO0N ON0 VSSA 8f
-CWO1P OP1 VSSA 8f
-CWO1N ON1 VSSA 8f
-CWO2P OP2 VSSA 8f
-CWO2N ON2 VSSA 8f
-CWO3P OP3 VSSA 8f
-CWO3N ON3 VSSA 8f
-CWO4P OP4 VSSA 8f
-CWO4N ON4 VSSA 8f
 .ends leoci_frontend

@@ -1,37 +1,61 @@
-* leoci current-mirror-input latch with sr hold
-.subckt leoci_latch VDDA VSSA VBN INP INN RST Q
+* leoci current-mirror-input latch, precharged second latch and nand hold
+.subckt leoci_latch VDDA VSSA VBN INP INN PHI2 STROBE STROBEB T
 
 * input pair
-XM1 DP INP TAIL VSSA sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 um2 for about 3.2 mv of pair offset
-XM2 DN INN TAIL VSSA sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 um2 for about 3.2 mv of pair offset
-XM3 TAIL VBN VSSA VSSA sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 20 ua at 20 ua/um
+XM1 DP INP SRC VSSA sg13_lv_nmos w=6u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ 2.4 um2 near weak inversion, about 2.5 mv
+XM2 DN INN SRC VSSA sg13_lv_nmos w=6u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ 2.4 um2 near weak inversion, about 2.5 mv
 
-* mirror inputs
-XM4 DP DP VDDA VDDA sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.6 um2, its mismatch reaches the input scaled by gm ratio
-XM5 DN DN VDDA VDDA sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.6 um2, its mismatch reaches the input scaled by gm ratio
+* tail
+XM3 SRC VBN VSSA VSSA sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 20 ua
 
-* mirror outputs, ratio 2
-XM6 OUTP DP VDDA VDDA sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the inp side current, to reach the trip point in time
-XM7 OUTN DN VDDA VDDA sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the inn side current, to reach the trip point in time
+* mirrors, ratio 4, switched on by the strobe
+* the outputs carry current only while the strobe is high, which keeps the average near 40 ua.
+XM4 DP DP VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wide enough to keep xm1 saturated at slow_cold
+XM5 DN DN VDDA VDDA sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wide enough to keep xm2 saturated at slow_cold
+XM6 MP DP VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ 40 ua lifts the output to the trip point in 0.2 ns at slow_cold
+XM7 MN DN VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ 40 ua lifts the output to the trip point in 0.2 ns at slow_cold
+XM24 OUTP STROBEB MP VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM25 OUTN STROBEB MN VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* mirror equalizer
+* a decision kicks the diode nodes through the gate-drain capacitance of xm6 and xm7, and they keep
+* the kick into the next cycle. the equalizer clears it in phi1.
+XM28 DP PHI2 DN VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * regeneration
-XM8 OUTP OUTN VSSA VSSA sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sinks the loser's 20 ua, l doubled for matching
-XM9 OUTN OUTP VSSA VSSA sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sinks the loser's 20 ua, l doubled for matching
+XM8 OUTP OUTN VSSA VSSA sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tau near 70 ps at slow_cold, about 3 mv at the input
+XM9 OUTN OUTP VSSA VSSA sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tau near 70 ps at slow_cold, about 3 mv at the input
 
 * reset
-XM10 OUTP RST VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds outp near ground against 20 ua
-XM17 OUTN RST VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds outn near ground against 20 ua
+* each output is grounded by its own nmos, which has the full supply as gate drive. a switch
+* between the outputs near the trip point has too little drive at slow_cold to break the loop.
+XM10 OUTP STROBEB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM11 OUTN STROBEB VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sr hold
-XM11 QB OUTP VSSA VSSA sg13_lv_nmos w=0.6u l=0.2u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ sets once outp rises
-XM12 Q OUTN VSSA VSSA sg13_lv_nmos w=0.6u l=0.2u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ resets once outn rises
-XM13 Q QB VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so xm12 overrides it
-XM14 Q QB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
-XM15 QB Q VDDA VDDA sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so xm11 overrides it
-XM16 QB Q VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum
+* second latch, precharged in reset
+* it starts every cycle from vdda and always regenerates, so the hold is set or reset afresh each
+* cycle even when the first latch is still near its trip point.
+XM12 AP OUTP STROBEB VSSA sg13_lv_nmos w=0.4u l=0.3u as=0.14p ad=0.14p ps=1.48u pd=1.48u $ weak, so the first latch leads
+XM13 AN OUTN STROBEB VSSA sg13_lv_nmos w=0.4u l=0.3u as=0.14p ad=0.14p ps=1.48u pd=1.48u $ weak, so the first latch leads
+XM14 AP STROBE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM15 AN STROBE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM16 AP AN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM17 AN AP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* hold, two nand gates
+XM18 T AP VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM19 T TB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM20 T AP XT VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM21 XT TB VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM22 TB AN VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM23 TB T VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM26 TB AN XTB VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM27 XTB T VSSA VSSA sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wiring
 CW1 OUTP VSSA 1f
 CW2 OUTN VSSA 1f
-CW3 Q VSSA 5f
+CW3 AP VSSA 0.5f
+CW4 AN VSSA 0.5f
+CW5 T VSSA 5f
 .ends leoci_latch

@@ -114,3 +114,61 @@ Second review
      - The bench drives VINP and VINN in antiphase and divides each side's current by that side's own pin
        voltage. The extracted front end is not drawn yet, so the figure is still the schematic's.
      - input_capacitance row (bench ``input_cap``)
+
+Review of the first converter
+-----------------------------
+
+The first whole converter was read as netlists and benches, and a few short runs were made on its
+schematic at slow_cold and typical with mismatch samples 1 and 2 of the default seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A ramp from -110 to +30 mV and back at slow_cold, sample 1: T5 and T6 set on the way up and never
+       cleared on the way down, and T7 never set. In sample 2 the falling transitions of T5, T6 and T7
+       sat 4.5, 14 and 39 mV below the rising ones. The grounded reset left a few millivolts unresolved
+       at the end of the strobe, and the SR hold kept the previous bit.
+     - breaks dnl, inl; would break sndr
+     - The latch gets a precharged second latch that regenerates in every cycle and a NAND hold behind
+       it, and four times the mirror current, switched by the strobe. A 1 mV input after 40 mV of the
+       other sign is decided by its own sign at every corner, with 0.25 ns to spare at slow_cold.
+     - row ``memory`` (two-way ramp, three samples at every corner); bench ``latch`` in
+       ``benches/blocks.toml``
+   * - 14
+     - A ramp that only rises cannot tell a static offset from a comparator that keeps its last
+       decision, so the clean single transitions of the first ramps proved nothing.
+     - verification gap
+     - The linearity ramp rises at 1/8 LSB and falls on the same grid shifted by 1/16 LSB. DNL and INL
+       come from both passes together, and the row ``memory`` requires the two passes to agree within
+       one step. On the first latch, without mismatch, it reads a difference of 0.32 LSB at slow_cold.
+     - rows ``memory``, ``dnl``, ``inl``
+   * - 15
+     - The ramp took 36.7 CPU-minutes at slow_cold, and a whole CI run 71 minutes and 387 CPU-minutes
+       on 8 cores, which could not finish on 2 cores.
+     - risk to every landing
+     - ``xtrtol=7`` in the converter benches (half the time, checked against a trtol 1, reltol 1e-4
+       ramp), a span that just shows codes 0 and 15, and the two-way ramp at the same count of
+       conversions. The remaining excess is recorded with the ramp attempts in the design failures.
+     - CPU time printed at the end of ``.ci/run``
+   * - 16
+     - The gain at the strobe is 1.77 to 1.83 on the schematic against 2.5 planned, so the second-stage
+       and latch offsets reach the input about 1.4 times larger than budgeted.
+     - risk to dnl
+     - The offset budget was closed again from the transition levels that the two-way ramps measure
+       with mismatch (design failures, offset budget).
+     - rows ``dnl`` and ``inl``; bench ``stability`` prints G at the strobe
+   * - 17
+     - The offset phases open 27.7 to 30.1 ps apart with the real switch loads, under the 30 to 60 ps
+       planned.
+     - small risk
+     - The clock generator's block bench now loads each phase with the real switch gates, and the
+       opening taps were retuned to about 40 ps at typical, inside 30 to 60 ps at every corner and at
+       the six crossed corners.
+     - phase figures of bench ``codes`` at every corner; bench ``clkgen``

@@ -9,7 +9,10 @@ from .linearity import (
     largest_magnitude,
     missing_codes,
     out_of_order,
+    pass_difference,
+    pass_step,
     slice_pull,
+    split_passes,
     transition_levels,
 )
 from .records import (

@@ -86,3 +86,29 @@ def slice_pull(levels):
     # t_1 and t_15 lie on the terminal line by definition
     toward[[0, -1]] = 0.0
     return float(np.sum(toward * (levels - line)) / np.count_nonzero(toward))
+
+
+def split_passes(inputs):
+    """Indices of the rising pass and of the falling pass of a ramp that turns round once."""
+    inputs = np.asarray(inputs, dtype=float)
+    turn = int(np.argmax(inputs))
+    rising = np.arange(turn + 1)
+    falling = np.arange(turn + 1, len(inputs))
+    if len(falling) < 2:
+        raise RecordError("the ramp does not turn round")
+    if np.any(np.diff(inputs[rising]) < 0) or np.any(np.diff(inputs[turn:]) > 0):
+        raise RecordError("the ramp turns round more than once")
+    return rising, falling
+
+
+def pass_step(inputs):
+    steps = np.abs(np.diff(np.asarray(inputs, dtype=float)))
+    steps = steps[steps > 0]
+    if not steps.size:
+        raise RecordError("the input never changes")
+    return float(np.median(steps))
+
+
+def pass_difference(rising_levels, falling_levels):
+    """Rising less falling level of each transition; a comparator with memory makes it positive."""
+    return np.asarray(rising_levels, dtype=float) - np.asarray(falling_levels, dtype=float)

@@ -3,13 +3,19 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .linearity import (
+    LSB,
     code_errors,
     differential_nonlinearity,
     integral_nonlinearity,
     largest_magnitude,
     missing_codes,
+    pass_difference,
+    pass_step,
     slice_pull,
+    split_passes,
     transition_levels,
 )
 from .records import LATENCY, RecordError, conversions, read_record, wakeup_time
@@ -54,12 +60,34 @@ def ramp_figures(found):
     return figures
 
 
+def two_way_ramp_figures(found):
+    """Linearity from both passes together, and the agreement of the rising and falling passes."""
+    figures = ramp_figures(found)
+    rising, falling = split_passes(found.inputs)
+    steps = []
+    passes = []
+    for part in (rising, falling):
+        inputs, codes = found.inputs[part], found.codes[part]
+        steps.append(pass_step(inputs))
+        passes.append(transition_levels(inputs, codes))
+    difference = pass_difference(*passes)
+    worst = int(np.argmax(np.abs(difference)))
+    step = max(steps)
+
+    # a static comparator leaves half a step between the two passes' grids, never a whole one
+    figures["rise_fall_lsb"] = abs(difference[worst]) / LSB
+    figures["rise_fall_worst"] = worst + 1
+    figures["pass_step_lsb"] = step / LSB
+    figures["memory_free"] = int(abs(difference[worst]) <= step * (1 + 1e-6))
+    return figures
+
+
 def wakeup_figures(record, release, code, supply=None):
     delay, settled = wakeup_time(record, release, code, supply)
     return {"wakeup_ns": 1e9 * delay, "wakeup_settled": int(settled)}
 
 
-MEASUREMENTS = {"codes": codes_figures, "ramp": ramp_figures}
+MEASUREMENTS = {"codes": codes_figures, "ramp": ramp_figures, "two_way_ramp": two_way_ramp_figures}
 
 
 def main(arguments=None):

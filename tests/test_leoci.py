@@ -21,11 +21,14 @@ from leoci import (
     largest_magnitude,
     missing_codes,
     out_of_order,
+    pass_difference,
+    pass_step,
     read_record,
     slice_pull,
+    split_passes,
     transition_levels,
 )
-from leoci.post import codes_figures, ramp_figures
+from leoci.post import codes_figures, ramp_figures, two_way_ramp_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -402,6 +405,95 @@ def test_ramp_figures_from_a_record():
     np.testing.assert_allclose([result[f"t{k:02d}_mv"] for k in range(1, 16)], 1e3 * levels, atol=1e-9)
 
 
+# two-way ramp
+
+PASS_STEP = LSB / 8
+
+
+def round_trip(start=-0.375, steps=120):
+    rising = start + PASS_STEP * np.arange(steps + 1)
+    falling = start + PASS_STEP * (np.arange(steps, -1, -1) - 0.5)
+    return rising, falling
+
+
+def two_way_record(rising_levels, falling_levels=None):
+    falling_levels = rising_levels if falling_levels is None else falling_levels
+    rising, falling = round_trip()
+    inputs = np.concatenate([rising, falling])
+    codes = np.concatenate([quantize(rising, rising_levels), quantize(falling, falling_levels)])
+    return inputs, codes
+
+
+def test_passes_split_at_the_turn():
+    rising, falling = split_passes([0.0, 1.0, 2.0, 1.5, 0.5])
+    assert rising.tolist() == [0, 1, 2] and falling.tolist() == [3, 4]
+    with pytest.raises(RecordError, match="does not turn round"):
+        split_passes([0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(RecordError, match="more than once"):
+        split_passes([0.0, 1.0, 0.5, 2.0, 1.0, 0.0])
+
+
+def test_pass_step_and_difference():
+    assert pass_step([0.0, 0.0, 0.25, 0.5, 0.75]) == pytest.approx(0.25)
+    with pytest.raises(RecordError):
+        pass_step([0.1, 0.1])
+    assert pass_difference([1.0, 2.0], [0.5, 2.5]).tolist() == [0.5, -0.5]
+
+
+def test_static_comparators_agree_within_half_a_step():
+    levels = ideal_levels() + 0.3 * PASS_STEP
+    inputs, codes = two_way_record(levels)
+    found = conversions(synthesize(inputs, codes))
+    result = two_way_ramp_figures(found)
+    assert result["memory_free"] == 1
+    assert result["rise_fall_lsb"] == pytest.approx(1 / 16)
+    assert result["pass_step_lsb"] == pytest.approx(1 / 8)
+    assert result["missing_codes"] == 0
+
+    # both passes together resolve 1/16 lsb
+    np.testing.assert_allclose([result[f"t{k:02d}_mv"] for k in range(1, 16)], 1e3 * levels, atol=1e3 * PASS_STEP / 4)
+
+
+def test_memory_shows_as_rising_above_falling():
+    rising_levels = ideal_levels()
+    falling_levels = ideal_levels()
+    rising_levels[5] += 2 * PASS_STEP
+    falling_levels[5] -= PASS_STEP
+    inputs, codes = two_way_record(rising_levels, falling_levels)
+    result = two_way_ramp_figures(conversions(synthesize(inputs, codes)))
+    assert result["memory_free"] == 0
+    assert result["rise_fall_worst"] == 6
+    assert 2.5 / 8 <= result["rise_fall_lsb"] <= 3.5 / 8
+
+
+def test_worst_pass_difference_in_both_orders():
+    for first, last in ((3, -1), (-1, 3)):
+        rising_levels = ideal_levels()
+        rising_levels[1] += first * PASS_STEP
+        rising_levels[12] += last * PASS_STEP
+        inputs, codes = two_way_record(rising_levels, ideal_levels())
+        result = two_way_ramp_figures(conversions(synthesize(inputs, codes)))
+        assert result["rise_fall_worst"] == (2 if first == 3 else 13)
+        assert result["rise_fall_lsb"] == pytest.approx((3 + 0.5) / 8, abs=1 / 8)
+        assert result["memory_free"] == 0
+
+
+def test_two_way_command_needs_the_falling_pass(tmp_path):
+    inputs = staircase(-0.425, 0.425)
+    write_record(tmp_path / "ramp.txt", synthesize(inputs, quantize(inputs, ideal_levels())))
+    done = run_post("two_way_ramp", "ramp.txt", folder=tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert done.stderr.strip() == "error: the ramp does not turn round"
+
+    inputs, codes = two_way_record(ideal_levels())
+    write_record(tmp_path / "round.txt", synthesize(inputs, codes))
+    done = run_post("two_way_ramp", "round.txt", folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["memory_free"] == 1 and result["dnl_lsb"] < 1 / 16
+
+
 # command line
 
 def test_codes_command(tmp_path):
@@ -438,7 +530,7 @@ def test_ramp_command(tmp_path):
     assert result["t15_mv"] == pytest.approx(350.0)
 
 
-@pytest.mark.parametrize("measurement", ["codes", "ramp"])
+@pytest.mark.parametrize("measurement", ["codes", "ramp", "two_way_ramp"])
 def test_commands_fail_cleanly(tmp_path, measurement):
     cases = [CASES / "garbled.txt", CASES / "short.txt", tmp_path / "absent.txt"]
     for case in cases:

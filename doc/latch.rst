@@ -1,0 +1,215 @@
+Latch
+=====
+
+Each of the fifteen comparators ends in ``leoci_latch``. It takes the crossed outputs of its
+second-stage amplifier and drives one bit of the thermometer code ``T``, which the encoder registers
+on the falling CLK edge. The cell has three stages: a current-mirror-input regenerative latch that
+makes the decision, a precharged second latch that carries it to full levels, and a hold of two NAND
+gates that keeps it through phi1 until after the next capture edge. The first two stages start every
+cycle from the same state, and the second latch regenerates even when the first has not resolved, so
+the hold is set or reset afresh in every cycle and a decision does not depend on the one before.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply
+   * - VBN
+     - input
+     - tail bias from ``leoci_bias``, about 20 uA per um of width at L = 0.26 um
+   * - INP, INN
+     - input
+     - differential input, common mode about 0.96 V; T is high when INP is above INN
+   * - PHI2
+     - input
+     - high in phi2; the mirror equalizer is on while it is low
+   * - STROBE, STROBEB
+     - input
+     - high (low) from the strobe until the end of phi2
+   * - T
+     - output
+     - decision at full logic levels, held from the decision until after the next strobe
+
+In ``leoci_analog`` latch k takes INP from ON\ *k* and INN from OP\ *k* of second-stage amplifier
+k, because the chain amplifies the level less the input, and drives T\ *k-1*.
+
+Circuit
+-------
+
+Comparator. An NMOS pair (XM1, XM2, 6/0.4 um) with a 20 uA tail from VBN converts the input into a
+current difference. PMOS diodes (XM4, XM5, 2/0.5 um) mirror it at a ratio of 4 into OUTP and OUTN
+through two PMOS switches (XM24, XM25) that conduct only while the strobe is high, where the
+cross-coupled NMOS pair (XM8, XM9, 1/0.26 um) regenerates. The tail runs all the time, so the diode
+nodes have settled at every strobe, and the 80 uA of mirror current flows only during the strobe.
+The diodes are wide enough to hold DP and DN high enough above the tail node to keep the input pair
+saturated at slow_cold, where the second-stage outputs rest near 0.9 V.
+
+Mirror equalizer. A decision swings the drains of the mirror outputs from rail to rail and kicks
+the diode nodes through their gate-drain capacitance, and the diode nodes keep part of that kick for
+several nanoseconds. A PMOS switch (XM28) shorts DP to DN while PHI2 is low, so every phi2 starts from
+balanced diode nodes, which then settle to the input in the 0.85 ns before the strobe.
+
+Reset. While the strobe is low each output is held at VSSA by its own NMOS (XM10, XM11), whose gate
+has the full supply as drive at every corner. At the strobe both outputs rise together with 40 uA
+each and reach the trip point of the cross-coupled pair (about 0.55 V at slow_cold) in about
+0.2 ns, carrying the difference that the mirrored input current has built on the way. A switch
+between the outputs would start regeneration right at the trip point, but there its gate drive is
+too small at slow_cold (see Design failures).
+
+Second latch. AP and AN are precharged to VDDA while the strobe is low (XM14, XM15). Their pull-down
+devices (XM12, XM13, 0.4/0.3 um) take their gates from OUTP and OUTN and their sources from STROBEB,
+so nothing flows in reset and nothing flows before the first-stage outputs pass a threshold. The node
+on the side of the higher output falls, and the cross-coupled PMOS pair (XM16, XM17) restores the
+other. The pull-down devices are weak, so the first stage leads.
+
+Hold. Two NAND gates (XM18 to XM23, XM26, XM27) form a set-reset latch on AP and AN, which are both
+high outside the strobe. AP low sets T and AN low resets it, without a ratioed fight, and T holds
+through phi1, across the capture edge and until the next decision.
+
+Power-down. PD pulls VBN to VSSA, and the clock generator holds phi1 (STROBE low). The tail is off,
+the mirror outputs are disconnected, the second latch has no path to VSSA because its sources sit at
+VDDA, and the hold is static CMOS.
+
+The cell has 26 transistors.
+
+Offset
+------
+
+The bench ``latch_offset`` finds the trip point of one latch with a staircase of 1 mV steps from -24
+to +24 mV, one step a cycle. With eight mismatch samples at slow_cold (``signoff sim
+benches/blocks.toml latch_offset --corner slow_cold --samples 8``, 2026-12-20, schematic) the trip
+points were 0, -11, 0, -3, -1, 4, 0 and 6 mV, one sigma 5.1 mV against the 6 mV of the budget. By
+Pelgrom the input pair gives about 2.5 mV of it and the cross-coupled pair about 3 mV.
+
+Bench
+-----
+
+``benches/latch.sp`` drives one latch with the real clock generator and bias generator, CLK from a
+50 ps-edge source through 50 Ohm and a two-inverter buffer on its own supply, and the clock nets
+loaded as in the converter. Each input comes from a source through 3.4 kOhm, the output resistance of
+the second stage, with the common mode at 0.96 V. The differential input is stepped at the start of
+phi2 and returns to zero when phi1 starts. After four cycles at +40 mV the bench runs the memory
+sequence +40, -1, +40, -1, +40, -1, then -40, +1, -40, +1, -40, +1 mV, and reads T 1 ns before and
+0.5 ns after each capturing CLK edge. A staircase of 1 mV steps from -12 to +12 mV and back gives
+the trip point in each direction. PD rises in phi1 after the last conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - memory_errors
+     - reads of T in the memory sequence that differ from the sign of the input (24 reads)
+   * - delay_fall_1mv_ps, delay_rise_1mv_ps
+     - strobe to T at VDDA/2 for -1 mV after +40 mV, and +1 mV after -40 mV
+   * - delay_rise_40mv_ps
+     - strobe to T for +40 mV after -1 mV
+   * - trip_mv
+     - mean of the first positive decision of the rising staircase and the first negative decision
+       of the falling one
+   * - hysteresis_mv
+     - distance between those two decisions less the 1 mV step
+   * - latch_current_ua
+     - average supply current of the latch over the staircase
+   * - pd_current_na
+     - average supply current of the latch in power-down
+
+Results
+-------
+
+Schematic, runs of ``signoff sim benches/blocks.toml latch --corner CORNER`` (2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - memory_errors
+     - 0
+     - 0
+     - 0
+   * - delay_fall_1mv_ps
+     - 447
+     - 640
+     - 399
+   * - delay_rise_1mv_ps
+     - 379
+     - 551
+     - 326
+   * - delay_rise_40mv_ps
+     - 288
+     - 388
+     - 236
+   * - trip_mv
+     - 0
+     - 0
+     - 0
+   * - hysteresis_mv
+     - -1
+     - 1
+     - -1
+   * - latch_current_ua
+     - 30.7
+     - 19.7
+     - 48.2
+   * - pd_current_na
+     - 92
+     - 74
+     - 131
+
+Every small input of the memory sequence is decided by its own sign at the three corners. The strobe
+window is 0.94 ns at slow_cold, so a 1 mV input is resolved with about 0.3 ns to spare there. T
+settles later than the 0.4 ns of the timing budget, but the capture edge follows the end of the
+strobe by about 2 ns, so setup still holds with over 1 ns to spare. The staircase has steps of 1 mV,
+so a hysteresis of -1 or +1 mV means that both directions switched within one step of each other.
+The power-down current of about 0.1 uA a latch (1.1 to 2.0 uA for fifteen) is more than the leakage
+expected from the off devices and has not been traced; the converter's powerdown row includes it.
+
+Design failures
+---------------
+
+Grounded reset with an SR hold
+  The first latch reset each output to VSSA through a 1:2 mirror and kept its bit in a set-reset
+  latch driven straight from OUTP and OUTN. At slow_cold a few millivolts left both outputs near
+  0.5 V at the end of the strobe, neither side of the set-reset latch was pulled, and it kept the
+  previous bit. Fix: a precharged second latch between the comparator and the hold, and four times
+  the mirror current, switched by the strobe.
+
+Equalizing transmission gate at the trip point
+  A version that held OUTP and OUTN together with a 1.5 um transmission gate until the strobe (after
+  the reference paper's latch) decided every 1 mV input of the memory sequence as the previous
+  40 mV bit at slow_cold (memory_errors = 12). Near 0.55 V the gate has too little drive at
+  slow_cold to break the cross-coupled loop, and a wider gate slowed the regeneration until 1 mV was
+  no longer resolved in the window. Fix: the grounded reset above, which has full gate drive.
+
+Slow regeneration with long devices
+  With a 1/0.5 um cross-coupled pair and a mirror ratio of 3, the first stage resolved 1 mV about
+  0.65 ns after the strobe at slow_cold with a time constant near 105 ps, and the hold was set
+  0.9 ns after the strobe, 60 ps before the window closed. Fix: the 0.26 um pair and a ratio of 4.
+
+Ratioed hold
+  A hold whose PMOS set devices overrode a cross-coupled NMOS pair took 0.25 ns to move T at
+  slow_cold. Fix: the NAND set-reset latch.
+
+Input pair in triode
+  With 1/0.5 um diodes the diode nodes sat so low at slow_cold that the input pair left saturation,
+  its transconductance collapsed, and the cross-coupled pair's mismatch dominated. Eight mismatch
+  samples of ``latch_offset`` gave trip points up to 16 mV and a sigma near 8 mV, and the converter's
+  two-way ramp at slow_cold on the schematic gave a DNL of 0.85 and 2.06 LSB in samples 1 and 2.
+  Fix: 2/0.5 um diodes.
+
+Diode nodes remember the last decision
+  With 4/0.5 um diodes and 16/0.5 um mirror outputs, the diode nodes still differed by 6.5 mV at the
+  next strobe after a 40 mV decision at slow_cold, and a following -1 mV input was decided as
+  positive at slow_cold and fast_hot. Fix: the equalizer XM28 in phi1, and 8/0.5 um outputs with less
+  gate-drain capacitance.
+

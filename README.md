@@ -7,14 +7,14 @@ duty-cycled wideband receiver. It is fully differential with a 0.8 V peak-to-pea
 Five resistively loaded front-end amplifiers store their input offsets on series cap_cmim capacitors and
 compare the input with five levels made from two references by capacitive division. A capacitive network
 interpolates their outputs by four into fifteen offset-sampled second-stage amplifiers, each driving a
-current-mirror-input latch with an SR hold. A constant-gm bias on rppd feeds every tail, and a
+current-mirror-input latch, a precharged second latch and a NAND hold. A constant-gm bias on rppd feeds every tail, and a
 non-overlapping clock generator of static gates makes the switch phases. The encoder (bubble correction,
 one-of-N, Gray ROM) is synthesisable SystemVerilog.
 
 ```
  VINP/VINN ──┬─ FE0 (-400 mV) ──┐
  VREFP/VREFN ┼─ FE1 (-200 mV) ──┤   interpolation    S2 amp 1..15   latch 1..15   T[14:0]   encoder   D[3:0]
-             ├─ FE2 (   0 mV) ──┼── Cu2, factor 4 ── (offset-   ─── + SR hold ──────────── (logic) ── Gray
+             ├─ FE2 (   0 mV) ──┼── Cu2, factor 4 ── (offset-   ─── + NAND hold ─────────── (logic) ── Gray
              ├─ FE3 (+200 mV) ──┤                     sampled)
              └─ FE4 (+400 mV) ──┘
  CLK ── leoci_clkgen ── phi1e1, phi1e2, phi1, phi2, strobe, clkd     PD ── leoci_bias ── VBN (tails)
