@@ -168,6 +168,20 @@ one ngspice process alongside other runs, so the times carry a few percent of lo
      - no, no gain
 
 The ramp now rises at 1/8 LSB a conversion and falls on the same grid shifted by 1/16 LSB, so both
-passes together resolve 1/16 LSB, and its span of -375 to +375 mV just shows codes 0 and 15 with half an
-LSB to spare. It has 242 conversions. On the first latch this ramp took 860 CPU-seconds (14.3 minutes) at
-slow_cold without mismatch. RAMP_FINAL
+passes together resolve 1/16 LSB. With a span of -375 to +375 mV (242 conversions) it took 860
+CPU-seconds (14.3 minutes) at slow_cold without mismatch on the first latch and the schematic front
+end, and about 1,420 CPU-seconds (24 minutes) with the new latch and the extracted front end, one of
+two mismatch samples run side by side with other work (``signoff sim signoff/leoci.toml ramp --corner
+slow_cold --samples 2``). The extracted core adds about 740 capacitors, and the latch gained nine
+transistors a comparator. The span then had to grow to -425 to +425 mV (274 conversions, next entry),
+so the ramp stays about twice over its 12-minute aim. This is listed in ``signoff/pending`` with the
+CPU time of the last whole run.
+
+Ramp span too short for an end transition
+-----------------------------------------
+
+In a run of ``.ci/run`` on a clean clone (2026-12-20, stopped before its end), the two-way ramp at
+slow_cold with mismatch sample 1 failed in its post-processing with "the ramp does not cross
+transition 15 cleanly": T15 lay above +375 mV, the end of a span chosen to show codes 0 and 15 with
+half an LSB to spare. The offsets measured in the other samples reach 36 mV at the input, so half an
+LSB was not enough. Fix: the span is -425 to +425 mV, beyond the full scale on both sides.
