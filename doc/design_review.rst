@@ -161,8 +161,10 @@ schematic at slow_cold and typical with mismatch samples 1 and 2 of the default 
      - The gain at the strobe is 1.77 to 1.83 on the schematic against 2.5 planned, so the second-stage
        and latch offsets reach the input about 1.4 times larger than budgeted.
      - risk to dnl
-     - The offset budget was closed again from the transition levels that the two-way ramps measure
-       with mismatch (design failures, offset budget).
+     - The budget was recomputed from the latch offset measured with mismatch (5.1 mV) and the gain of
+       1.6 at the strobe on the extracted front end. It does not close: the two-way ramps put the
+       transitions 10 to 16 mV (one sigma) from their ideal levels, so dnl and inl stay unmet, with
+       three recorded attempts (design failures, DNL and INL with the drawn front end).
      - rows ``dnl`` and ``inl``; bench ``stability`` prints G at the strobe
    * - 17
      - The offset phases open 27.7 to 30.1 ps apart with the real switch loads, under the 30 to 60 ps

@@ -174,8 +174,9 @@ end, and about 1,420 CPU-seconds (24 minutes) with the new latch and the extract
 two mismatch samples run side by side with other work (``signoff sim signoff/leoci.toml ramp --corner
 slow_cold --samples 2``). The extracted core adds about 740 capacitors, and the latch gained nine
 transistors a comparator. The span then had to grow to -425 to +425 mV (274 conversions, next entry),
-so the ramp stays about twice over its 12-minute aim. This is listed in ``signoff/pending`` with the
-CPU time of the last whole run.
+and in the last clean-clone run of ``.ci/run`` it took about 26 CPU-minutes at slow_cold, about twice
+its 12-minute aim. That run took 317 CPU-minutes in all (64 minutes on 8 cores). Both are listed in
+``signoff/pending``.
 
 Ramp span too short for an end transition
 -----------------------------------------
@@ -185,3 +186,79 @@ slow_cold with mismatch sample 1 failed in its post-processing with "the ramp do
 transition 15 cleanly": T15 lay above +375 mV, the end of a span chosen to show codes 0 and 15 with
 half an LSB to spare. The offsets measured in the other samples reach 36 mV at the input, so half an
 LSB was not enough. Fix: the span is -425 to +425 mV, beyond the full scale on both sides.
+
+DNL and INL with the drawn front end
+------------------------------------
+
+The offset budget was to be closed again from measured offsets. The latch measures 5.1 mV one sigma
+at slow_cold (latch notes), which the gain of 1.6 at the strobe on the extracted front end (bench
+``stability`` at typical) brings to 3.2 mV at the input. With the second-stage residual of about
+2.5 mV that gives about 4 mV, as planned. The two-way ramps measure much more. In the clean-clone run of ``.ci/run`` on
+2026-12-20 (extracted front end, three mismatch samples at each corner), the transition levels sit 10
+to 16 mV (one sigma) from their ideal levels, and the mean over the first four samples measured
+(typical 1 to 3, slow_cold 2) shows +19.5, +15.6, +21.1 and -14.1 mV at T3, T5, T7 and T13, all levels
+one unit from a slice (j = 1 or 3). The largest DNL was 1.172 LSB and the largest INL 1.121 LSB, both
+at fast_hot in sample 2. The budget is therefore not closed, with no DNL margin, and the rows stay
+unmet.
+
+The attempts so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Largest DNL
+     - Run
+   * - first latch with an SR hold, schematic front end
+     - 0.754 LSB (slow_cold, sample 1)
+     - ``signoff run signoff/leoci.toml``, 2026-12-19
+   * - new latch with its input pair in triode, schematic front end without wire loads
+     - 2.06 LSB (slow_cold, sample 1)
+     - ``signoff sim signoff/leoci.toml ramp --corner slow_cold --samples 2 --schematic``
+   * - present latch, extracted front end
+     - 1.172 LSB (fast_hot, sample 2)
+     - clean-clone ``.ci/run``, 2026-12-20
+
+A ramp window from -170 to -30 mV at 1/16 LSB a conversion on the extracted front end at typical
+without mismatch (a scratch deck through ``signoff sim``) put T5, T6 and T7 at -145, -92 and -42 mV,
+5 to 8 mV above their ideal levels, so most of the error comes with mismatch. The random part is
+about three times the budget and the pattern at j = 1 and 3 about five times the
+4 mV allowed for compression of the far slice. Candidates not yet checked are the far slice's
+settling at the strobe (it carries three times the near slice's signal), gain differences between
+slices from the unequal gate wiring of the drawn core (14 to 25 fF), and the second stage's residual
+offset with a loop gain of only 2.4. The front end's large-signal transfer, the per-slice k1 and the
+second stage's stored offset with mismatch are the block runs that would separate them.
+
+Accuracy of the ramp settings
+-----------------------------
+
+The ramp with ``xtrtol=7``, gear, KLU and reltol 1e-3 was checked against the same ramp at trtol 1
+and reltol 1e-4 (bench ``ramp_reference`` in ``benches/blocks.toml``, ``signoff sim
+benches/blocks.toml ramp_reference --corner slow_cold --samples 2``, 2026-12-20, extracted front end,
+span -375 to +375 mV on the same input grid). The ramps to compare are slow_cold samples 1 and 2 of
+the clean-clone run of ``.ci/run`` that finished on the same circuit with the span of -425 to
++425 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Largest difference of the 15 levels
+     - DNL (reference, ramp)
+     - INL (reference, ramp)
+     - rise_fall_lsb (reference, ramp)
+   * - 1
+     - 3.125 mV at T15, one combined step (1/16 LSB); the other 14 identical
+     - 0.8174, 0.8182 LSB
+     - 0.5044, 0.4848 LSB
+     - 0.0673, 0.0672
+   * - 2
+     - 0.001 mV, all 15 identical
+     - 0.5758, 0.5757 LSB
+     - 0.5455, 0.5455 LSB
+     - 0.0674, 0.0672
+
+Every transition level agrees within one ramp step. Neither run recorded its CPU time directly.
+From ``ps`` during the runs, which shared the 8 cores with about ten other simulations, the
+reference took about 53 CPU-minutes each over 69 minutes, and the ramp of the clean-clone run about
+26 CPU-minutes over 33 minutes for 274 conversions (about 23 for the 242 of the reference).
