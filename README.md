@@ -8,8 +8,9 @@ Five resistively loaded front-end amplifiers store their input offsets on series
 compare the input with five levels made from two references by capacitive division. A capacitive network
 interpolates their outputs by four into fifteen offset-sampled second-stage amplifiers, each driving a
 current-mirror-input latch, a precharged second latch and a NAND hold. A constant-gm bias on rppd
-feeds every tail, and a non-overlapping clock generator of static gates makes the switch phases. The encoder (bubble correction,
-one-of-N, Gray ROM) is synthesisable SystemVerilog.
+feeds every tail, and a non-overlapping clock generator of static gates makes the switch phases. The
+encoder (bubble correction, one-of-N, Gray ROM) is synthesisable SystemVerilog. The front-end row with
+its interpolation capacitors is drawn in Magic and simulated from its extraction.
 
 ```
  VINP/VINN ──┬─ FE0 (-400 mV) ──┐
