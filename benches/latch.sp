@@ -3,35 +3,10 @@ leoci_latch block bench
 .include ../cells/leoci_bias.spice
 .include ../cells/leoci_clkgen.spice
 .include ../cells/leoci_latch.spice
-
-vdda vdda 0 {vdd}
-vlatch vlatch 0 {vdd}
-vbench vbench 0 {vdd}
-
-* clock source and buffer
-vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
-rclk clksrc clkbuf_in 50
-xclkn1 clkbuf_mid clkbuf_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclkp1 clkbuf_mid clkbuf_in vbench vbench sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xclkn2 clk clkbuf_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xclkp2 clk clkbuf_mid vbench vbench sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwire_clk clk 0 5f
+.include latch_bench.inc
 
 * power-down, asserted inside phi1 after the last conversion
 vpd pdsrc 0 pwl(0 0 273.50n 0 273.55n {vdd})
-rpd pdsrc pd 50
-
-* bias, clocks and converter loads
-xbias vdda 0 pd vbn leoci_bias
-xclk vdda 0 clk pd phi1 phi1e1b phi1e2b phi2 strobe strobeb clkd leoci_clkgen
-cload_vbn vbn 0 250f
-cload_phi1 phi1 0 100f
-cload_phi2 phi2 0 120f
-cload_e1b phi1e1b 0 40f
-cload_e2b phi1e2b 0 100f
-cload_strobe strobe 0 30f
-cload_strobeb strobeb 0 60f
-cload_clkd clkd 0 20f
 
 * inputs, stepped at the start of phi2 and back to zero as phi1 starts, as the second stage gives them
 * each cycle: four settling, twelve of the memory sequence, the staircase up and down, six idle

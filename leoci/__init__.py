@@ -9,7 +9,6 @@ from .linearity import (
     largest_magnitude,
     missing_codes,
     out_of_order,
-    pass_difference,
     pass_step,
     slice_pull,
     split_passes,

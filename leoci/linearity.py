@@ -108,7 +108,3 @@ def pass_step(inputs):
         raise RecordError("the input never changes")
     return float(np.median(steps))
 
-
-def pass_difference(rising_levels, falling_levels):
-    """Rising less falling level of each transition; a comparator with memory makes it positive."""
-    return np.asarray(rising_levels, dtype=float) - np.asarray(falling_levels, dtype=float)

@@ -12,7 +12,6 @@ from .linearity import (
     integral_nonlinearity,
     largest_magnitude,
     missing_codes,
-    pass_difference,
     pass_step,
     slice_pull,
     split_passes,
@@ -70,7 +69,8 @@ def two_way_ramp_figures(found):
         inputs, codes = found.inputs[part], found.codes[part]
         steps.append(pass_step(inputs))
         passes.append(transition_levels(inputs, codes))
-    difference = pass_difference(*passes)
+    # a comparator with memory puts the rising level above the falling one
+    difference = passes[0] - passes[1]
     worst = int(np.argmax(np.abs(difference)))
     step = max(steps)
 

@@ -21,7 +21,6 @@ from leoci import (
     largest_magnitude,
     missing_codes,
     out_of_order,
-    pass_difference,
     pass_step,
     read_record,
     slice_pull,
@@ -433,11 +432,10 @@ def test_passes_split_at_the_turn():
         split_passes([0.0, 1.0, 0.5, 2.0, 1.0, 0.0])
 
 
-def test_pass_step_and_difference():
+def test_pass_step():
     assert pass_step([0.0, 0.0, 0.25, 0.5, 0.75]) == pytest.approx(0.25)
     with pytest.raises(RecordError):
         pass_step([0.1, 0.1])
-    assert pass_difference([1.0, 2.0], [0.5, 2.5]).tolist() == [0.5, -0.5]
 
 
 def test_static_comparators_agree_within_half_a_step():
