@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/leoci.toml
 CORNER ?= typical
 
-.PHONY: deps rtl test typical bench signoff clean layout
+.PHONY: deps rtl test typical bench signoff clean layout model-records figures
 
 deps:
 	@for tool in ngspice iverilog $(SIGNOFF); do \
@@ -28,6 +28,15 @@ bench: deps rtl layout
 
 signoff: deps rtl layout
 	$(SIGNOFF) run $(CONFIG)
+
+# long records on the model, three mismatch samples at one corner
+model-records: deps rtl layout
+	$(SIGNOFF) sim benches/blocks.toml model_records --corner $(CORNER)
+
+# datasheet curves from the run folders of a whole sign-off run, RUN names that run
+figures:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r doc/requirements.txt
+	$(PYTHON) doc/figures.py build/signoff/leoci "$(RUN)"
 
 clean:
 	rm -rf build

@@ -3,8 +3,8 @@ vdda vdda 0 {vdd}
 vlatch vlatch 0 {vdd}
 vbench vbench 0 {vdd}
 
-* clock source and buffer
-vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+* clock source and buffer, starting in phi1 so that the operating point has every latch in reset
+vclk clksrc 0 pulse({vdd} 0 3n 50p 50p 1.95n 4n)
 rclk clksrc clkbuf_in 50
 xclkn1 clkbuf_mid clkbuf_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclkp1 clkbuf_mid clkbuf_in vbench vbench sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

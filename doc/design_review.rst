@@ -37,7 +37,8 @@ signoff/leoci.toml``.
      - risk to dnl, inl, model_agreement
      - 4 mV of systematic error budgeted at every corner. The model takes the front end's large-signal transfer
        curve from block simulation.
-     - bench ``ramp`` prints ``slice_pull_mv``; the model and the agreement row are not built yet
+     - bench ``ramp`` prints ``slice_pull_mv``; bench ``sndr`` prints the trip points before the latch, and the
+       model_agreement row compares model and transistor transition levels
    * - 4
      - With the power-down gate after the clock buffer and the non-overlap stages, every toggling node draws
        C x 1.26 V x 250 MHz in power-down at fast_hot, and 16 fF already uses the 5 uA.
@@ -63,7 +64,8 @@ signoff/leoci.toml``.
        loses code 14.
      - breaks function
      - A 1 is padded below T[0] and a 0 above T[14].
-     - function rows (bench ``codes`` reaches codes 0, 1, 14 and 15); the logic bench is not built yet
+     - function rows (bench ``codes`` reaches codes 0, 1, 14 and 15); logic_bench row (codes 0, 1, 14 and 15 with
+       single bubbles) and the ``encoder_pad_below`` fault
    * - 8
      - If both stages open their offset switches together, the second stage does not store the front end's
        charge-injection step, about 0.7 mV at the input.
@@ -75,7 +77,7 @@ signoff/leoci.toml``.
      - Latch k driving T[k] leaves T[0] floating and feeds an unknown into the corrector.
      - breaks function
      - Latch k drives T[k-1].
-     - function rows; the reset test is not built yet
+     - function rows; logic_reset row
    * - 10
      - A middle slice drives nearly all 16 Cu2 units plus its own 26 fF, so tau1 is about 225 ps at typical and
        265 ps at slow, not 200 ps.

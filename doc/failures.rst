@@ -218,6 +218,9 @@ The attempts so far:
    * - present latch, extracted front end
      - 1.172 LSB (fast_hot, sample 2)
      - clean-clone ``.ci/run``, 2026-12-20
+   * - second stage with a shared common-mode resistor and 1.3 times longer loads
+     - 0.625 LSB (fast_hot, sample 3)
+     - ``signoff run signoff/leoci.toml``, 2026-12-20, before the clean-clone run
 
 A ramp window from -170 to -30 mV at 1/16 LSB a conversion on the extracted front end at typical
 without mismatch (a scratch deck through ``signoff sim``) put T5, T6 and T7 at -145, -92 and -42 mV,
@@ -228,6 +231,20 @@ settling at the strobe (it carries three times the near slice's signal), gain di
 slices from the unequal gate wiring of the drawn core (14 to 25 fF), and the second stage's residual
 offset with a loop gain of only 2.4. The front end's large-signal transfer, the per-slice k1 and the
 second stage's stored offset with mismatch are the block runs that would separate them.
+
+The block simulations of the real-number model later separated them. At typical without mismatch
+the trip points before the latch lie 3.6 mV one sigma (7.4 mV at worst) from their ideal levels, and
+the front-end slices differ in k1 (0.44 to 0.51, the middle slice highest, from the unequal gate
+wiring), which pulls T5 to T7 and T9 to T11 toward the middle slice by 3 to 4 mV. With mismatch the
+trip points spread to 4.5 to 6.8 mV one sigma. The latch offsets were the largest part: the input
+pair sat in triode at the second stage's output common mode (see the entry on the latch input pair),
+and the latch offsets reached 11.6 to 17.1 mV one sigma at its input. The shared common-mode resistor
+and the longer loads of the second stage (gain at the strobe 1.99 to 2.09 instead of 1.61 to 1.69)
+brought the largest DNL from 1.172 to 0.625 LSB. What remains is the latch offset of 4.6 to 11.6 mV
+(mirror diodes and cross-coupled pair, which cannot grow without slowing the latch at slow_hot),
+the second stage's residual, and the middle slice's gain. The longer loads raise the second stage's
+time constant to 283 ps at slow_cold (bench ``stability``), over the 250 ps of the plan, and the gain
+at the strobe still rose.
 
 Accuracy of the ramp settings
 -----------------------------
@@ -262,3 +279,61 @@ Every transition level agrees within one ramp step. Neither run recorded its CPU
 From ``ps`` during the runs, which shared the 8 cores with about ten other simulations, the
 reference took about 53 CPU-minutes each over 69 minutes, and the ramp of the clean-clone run about
 26 CPU-minutes over 33 minutes for 274 conversions (about 23 for the 242 of the reference).
+
+Latch input pair in triode
+--------------------------
+
+The block simulations of the real-number model (bench ``sndr``, ``signoff sim signoff/leoci.toml sndr``
+at typical and fast_hot, 2026-12-20) put the fifteen latch offsets at 11.6 to 12.7 mV one sigma at
+typical and 15.3 to 17.1 mV at fast_hot, two to three times the 5.1 mV of the single-latch bench, and
+several beyond 30 mV. The staircase deck drives the latches at the common mode that the second stage
+gives them at the strobe, 0.96 to 1.01 V, where the latch bench had used 0.96 V. An operating point of
+one latch at typical with mismatch sample 1 shows why: the PMOS diodes hold the drains of the input
+pair at 0.62 V, so with its gates at 1.0 V the pair has 42 mV across it against a saturation voltage
+of 137 mV, and its transconductance falls from 168 uS at 0.90 V to 132 uS at 1.00 V and 100 uS at
+1.05 V. The mismatch of the diodes and of the cross-coupled pair then reaches the input with less
+gain ahead of it.
+
+Fix: the two load resistors of ``leoci_s2_amp`` hang from a shared rppd resistor, which lowers the
+output common mode without touching the differential gain or bandwidth. With a 2.1 kOhm resistor the
+common mode at the strobe fell to 0.85 to 0.91 V and the latch offsets to 6.6 to 8.7 mV at typical and
+9.2 to 11.6 mV at fast_hot (same bench). The later gain change below kept this common mode.
+
+Latch characterisation deck without an operating point
+------------------------------------------------------
+
+The staircase deck of fifteen latches failed its operating point at slow_cold with mismatch sample 1
+(gmin and source stepping failed, then "timestep too small" at the first time point), and stopped
+once at typical with "timestep too small" where the input stepped back to zero as the latches reset.
+Fixes: the clock of the latch benches starts high so that every latch is in reset at the operating
+point, the staircase returns to zero before phi1 starts, and ``.option rshunt=1e12`` gives the one
+latch node that mismatch leaves without a DC path at slow_cold a path to ground. A power-down at the
+start of the deck did not help and was kept, because it makes the operating point trivial.
+
+SNDR below 23 dB
+----------------
+
+The model's SNDR with the 118.96 MHz input at -1 dBFS falls short of 23 dB in some mismatch samples,
+in the last circuit only at fast_hot in sample 2, by 0.16 dB.
+An ideal 4-bit quantizer gives 24.29 dB on this record, so the errors share only 1.3 dB. In the last
+circuit the block simulations behind each sample put the comparators' trip points before the latch at
+4.5 to 6.8 mV one sigma from their ideal levels, and the latch offsets of 4.6 to 11.6 mV one sigma,
+divided by a chain gain of 1.5 to 2.3 at the strobe, add 3 to 6 mV. Each of these is about twice the
+offset budget of the plan. The noise estimate adds 0.7 to 1.1 mV rms a slice and as much a
+comparator, which costs about 0.2 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - SNDR by sample (typical; slow_cold; fast_hot)
+     - Run
+   * - latch inputs at 0.96 to 1.01 V
+     - 22.87, 22.90, 23.83; no value (the latch deck stopped); 22.38, 22.37, 22.89 dB
+     - ``signoff sim signoff/leoci.toml sndr --corner CORNER``, 2026-12-20
+   * - second stage with a shared common-mode resistor (2.1 kOhm)
+     - 22.82, 22.94, no value; no value, 23.25, 24.24; 22.60, 22.62, 23.62 dB
+     - the same, with the first latch deck
+   * - loads 1.3 times longer (A2 from about 2.1 to 2.7), common-mode resistor 1.3 kOhm
+     - 23.13, 23.15, 24.21; 23.13, 23.32, 24.44; 23.04, 22.84, 23.84 dB
+     - ``signoff run signoff/leoci.toml``, 2026-12-20, before the clean-clone run

@@ -26,7 +26,8 @@ Ports
      - tail bias from ``leoci_bias``, about 20 uA per um of width at L = 0.26 um
    * - INP, INN
      - input
-     - differential input, common mode about 0.96 V; T is high when INP is above INN
+     - differential input from the second stage, common mode 0.85 to 0.92 V at the strobe; T is high
+       when INP is above INN
    * - PHI2
      - input
      - high in phi2; the mirror equalizer is on while it is low
@@ -99,6 +100,11 @@ phi2 and returns to zero when phi1 starts. After four cycles at +40 mV the bench
 sequence +40, -1, +40, -1, +40, -1, then -40, +1, -40, +1, -40, +1 mV, and reads T 1 ns before and
 0.5 ns after each capturing CLK edge. A staircase of 1 mV steps from -12 to +12 mV and back gives
 the trip point in each direction. PD rises in phi1 after the last conversion.
+
+The block benches were run with the second stage's earlier output common mode of 0.96 V. The offsets
+of all fifteen latches at the common mode measured in the converter come from the model's latch
+deck (``benches/char_latch.sp``, see the model notes), and the reason for the lower common mode is in
+the design failures (latch input pair in triode).
 
 .. list-table::
    :header-rows: 1

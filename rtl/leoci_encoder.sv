@@ -42,7 +42,7 @@ module leoci_encoder (
   always_comb begin
     gray = '0;
     for (int code = 0; code < 16; code++)
-      if (one_hot[code]) gray = gray | 4'(code ^ (code >> 1));
+      gray = gray | ({4{one_hot[code]}} & 4'(code ^ (code >> 1)));
   end
 
   always_ff @(negedge clk or negedge rst_n) begin

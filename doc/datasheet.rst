@@ -1,0 +1,351 @@
+LEOCI datasheet
+===============
+
+LEOCI is a 4-bit, 250 MS/s flash ADC IP on IHP SG13G2 with a Gray-coded output, for the baseband of
+a duty-cycled wideband receiver. It is fully differential with a 0.8 V peak-to-peak differential full
+scale (1 LSB = 50 mV), runs from one analog supply of 1.14 to 1.26 V between -20 and 85 C, and powers
+down between bursts, waking within ten clock cycles. The analog blocks are hand-written SPICE on
+sg13_lv devices, cap_cmim and rppd, and the encoder is synthesisable SystemVerilog on sg13g2_stdcell.
+
+Five front-end amplifiers compare the input with five reference levels made from VREFP and VREFN by
+capacitive division. Each stores its input offset on series capacitors in phi1. A capacitive network
+interpolates their outputs by four into fifteen offset-sampled second-stage amplifiers, which store
+the front end's residual offset with their own. Each drives a current-mirror-input latch. A
+constant-gm bias on rppd feeds every tail, and a non-overlapping clock generator of static gates makes
+the switch phases from CLK and gates them all in power-down. The encoder registers the thermometer
+code on the falling CLK edge, corrects single bubbles, and registers the Gray code one cycle later.
+
+Block diagram
+-------------
+
+::
+
+   VINP/VINN ──┬─ FE0 (-400 mV) ──┐
+   VREFP/VREFN ┼─ FE1 (-200 mV) ──┤   interpolation    S2 amp 1..15   latch 1..15   T[14:0]   encoder   D[3:0]
+               ├─ FE2 (   0 mV) ──┼── Cu2, factor 4 ── (offset-   ─── (current-  ─────────── (logic) ── Gray
+               ├─ FE3 (+200 mV) ──┤                     sampled)       mirror input)
+               └─ FE4 (+400 mV) ──┘
+   CLK ── leoci_clkgen ── phi1e1, phi1e2, phi1, phi2, strobe, clkd     PD ── leoci_bias ── VBN (tails)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Count
+     - Contents
+   * - ``leoci_frontend``
+     - 1
+     - five slices of four Cu1 units a side (cap_cmim 2.4 x 2.4 um), input and reference switches,
+       ``leoci_fe_amp``, and the Cu2 interpolation array (cap_cmim 1.6 x 1.6 um) with end-slice dummy
+       loads; drawn in Magic and simulated from its extraction
+   * - ``leoci_fe_amp``
+     - 5
+     - NMOS pair, rppd loads, PMOS offset-storage switches, Cgd neutralization
+   * - ``leoci_s2_amp``
+     - 15
+     - as the front end, smaller, with a shared rppd that sets the latch input common mode
+   * - ``leoci_latch``
+     - 15
+     - current-mirror-input latch, precharged second latch, NAND hold
+   * - ``leoci_clkgen``
+     - 1
+     - power-down gate, non-overlapping phases, offset-phase taps, strobe delay, logic clock
+   * - ``leoci_bias``
+     - 1
+     - constant-gm cell on rppd with start-up and power-down
+   * - ``leoci_encoder``
+     - 1
+     - capture register, majority bubble correction, one-of-N, Gray ROM, output register
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - analog supply, 1.14 to 1.26 V, and ground
+   * - VDDD, VSSD
+     - supply
+     - logic supply (same range) and ground
+   * - VINP, VINN
+     - analog input
+     - input, common mode 0.30 V, full scale +-0.4 V differential
+   * - VREFP, VREFN
+     - analog input
+     - references, 0.50 V and 0.10 V
+   * - CLK
+     - digital input
+     - sampling clock, 50% duty; high is phi1 (track, offset storage, latch reset)
+   * - PD
+     - digital input
+     - power-down, active high
+   * - RST_N
+     - digital input
+     - logic reset, active low, asynchronous
+   * - D[3:0]
+     - digital output
+     - Gray code; code 0 below -350 mV, code 15 above +350 mV
+
+The transition to code k lies at (k - 8) x 50 mV differential, k = 1 to 15.
+
+Operation and timing
+--------------------
+
+The input is tracked while CLK is high and sampled when the input switches open, about 0.27 ns after
+the falling CLK edge. The references are switched in, both amplifier stages settle, and the latches
+are strobed about 1.3 ns after the falling edge at typical. The thermometer code T[14:0] is valid
+about 0.4 ns later and holds until after the next falling edge, which captures it in the encoder.
+The Gray code of a sample appears on D[3:0] after the second falling CLK edge following it, so the
+latency is two clock cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Value
+   * - phi1 (track, offset storage, latch reset)
+     - CLK high, 2 ns at 250 MS/s
+   * - front-end offset switches open, then second-stage, then input switches
+     - 30 to 60 ps apart
+   * - phi2 start to strobe
+     - 0.85 to 0.98 ns over the three corners
+   * - latency, sample to D
+     - 2 clock cycles, D changes after the falling CLK edge
+   * - encoder clock period
+     - 2.8 ns or more (350 MS/s)
+
+In power-down (PD high) the bias generator stops and pulls every tail gate to VSSA, and the clock
+generator holds every phase in the phi1 state and the logic clock high, whatever CLK does. No node on
+VDDA toggles, the analog supply draws only leakage, and D keeps its last code. After PD falls, the
+bias settles in about 6 ns, the next full phi1 stores fresh offsets, and D is correct two cycles after
+the first good decision. RST_N clears both encoder registers, so D reads code 0 until the second
+falling CLK edge after its release.
+
+Performance
+-----------
+
+Every figure below comes from ``signoff run signoff/leoci.toml`` on 2026-12-20 on this circuit, and
+the drawn core's own row from ``signoff run signoff/frontend.toml`` on the same day. The source says
+what was simulated: transistors with the front end from its extraction and the other analog blocks
+from their schematics with junction areas and estimated wire loads, the real-number model with its
+parameters from block simulations of those transistors at the same corner and sample, or the logic
+alone. Rows with samples were run with three fixed-seed mismatch samples at each corner. The margin is
+the distance to the limit on the side that passes, negative where the row is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+     - Source
+   * - function (all 16 codes in order)
+     - 0 code errors
+     - 0
+     - every corner
+     - 0
+     - transistors, extracted front end
+   * - DNL
+     - 0.5 LSB
+     - 0.625 LSB
+     - fast_hot, sample 3
+     - -0.125 LSB, unmet
+     - transistors, extracted front end
+   * - INL
+     - 0.5 LSB
+     - 0.625 LSB
+     - fast_hot, sample 3
+     - -0.125 LSB, unmet
+     - transistors, extracted front end
+   * - missing codes
+     - 0
+     - 0
+     - every sample
+     - 0
+     - transistors, extracted front end
+   * - SNDR, 118.96 MHz at -1 dBFS
+     - 23 dB
+     - 22.84 dB
+     - fast_hot, sample 2
+     - -0.16 dB, unmet
+     - model
+   * - model against transistors, transition levels
+     - 0.15 LSB
+     - 0.0625 LSB
+     - typical
+     - 0.0875 LSB
+     - model and transistors
+   * - wake-up, power-down release to the right code
+     - 40 ns
+     - 12.46 ns
+     - slow_cold
+     - 27.5 ns
+     - transistors, extracted front end
+   * - analog power at 250 MS/s
+     - 4.5 mW
+     - 3.28 mW
+     - typical
+     - 1.22 mW
+     - transistors, extracted front end
+   * - analog current in power-down, clock running
+     - 5 uA
+     - 2.02 uA
+     - fast_hot
+     - 2.98 uA
+     - transistors, extracted front end
+   * - input capacitance per side, sampling phase
+     - 350 fF
+     - 343.0 fF
+     - slow_cold
+     - 7.0 fF
+     - transistors, extracted front end
+   * - input capacitance of the drawn core alone
+     - 350 fF
+     - 343.0 fF
+     - slow_cold
+     - 7.0 fF
+     - extracted layout
+   * - front-end phase margin
+     - 60 deg
+     - 110.4 deg
+     - fast_hot
+     - 50.4 deg
+     - transistors, extracted wiring loads
+   * - second-stage phase margin
+     - 60 deg
+     - 103.0 deg
+     - fast_hot
+     - 43.0 deg
+     - transistors, extracted wiring loads
+   * - bias start-up
+     - 20 ns
+     - 6.07 ns
+     - slow_cold
+     - 13.9 ns
+     - transistors
+   * - logic bench failures
+     - 0
+     - 0
+     - one corner
+     - 0
+     - logic and model
+   * - unknown outputs after reset
+     - 0
+     - 0
+     - one corner
+     - 0
+     - logic
+   * - routed logic, worst setup or hold slack, 5% derate
+     - 0 ns
+     - 0.109 ns (hold)
+     - fast corner
+     - 0.109 ns
+     - routed logic
+   * - routed logic, routing violations
+     - 0
+     - 0
+     - one route
+     - 0
+     - routed logic
+   * - rising and falling transition levels agree (project row)
+     - within one step
+     - every sample, largest difference 0.067 LSB
+     - slow_cold
+     - 0.058 LSB
+     - transistors, extracted front end
+   * - DNL at 350 MS/s (stretch, no mismatch)
+     - 0.5 LSB
+     - 0.117 LSB
+     - typical
+     - 0.383 LSB
+     - transistors, extracted front end
+
+DNL by mismatch sample is 0.513, 0.509 and 0.430 LSB at typical, 0.521, 0.459 and 0.369 LSB at
+slow_cold, and 0.568, 0.566 and 0.625 LSB at fast_hot. SNDR by sample is 23.13, 23.15 and 24.21 dB at
+typical, 23.13, 23.32 and 24.44 dB at slow_cold, and 23.04, 22.84 and 23.84 dB at fast_hot. An ideal
+4-bit quantizer gives 24.29 dB on the same record. The DNL, INL and SNDR misses come from comparator
+offsets of about twice the budget; their analysis and the attempts made are in the design failures.
+
+The noise in the SNDR figure is an estimate. ngspice devices are silent in a transient, so the model
+adds seeded random noise whose rms comes from ``.noise`` on the amplifiers: 0.69 to 0.96 mV a slice
+(kT/C of the Cu1 array and the front end's noise, stored in phi1 and in phi2) and 0.71 to 1.12 mV a
+comparator (the second stage), both referred to the input. Latch noise and clock jitter are not
+included.
+
+The chain's small-signal figures at the strobe instant (bench ``stability``, extracted front end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k1
+     - A1
+     - k2
+     - A2
+     - Gain at the strobe
+     - tau1
+     - tau2
+   * - typical
+     - 0.52
+     - 2.21
+     - 0.61
+     - 2.87
+     - 1.99
+     - 130 ps
+     - 221 ps
+   * - slow_cold
+     - 0.54
+     - 2.24
+     - 0.64
+     - 2.69
+     - 2.09
+     - 157 ps
+     - 283 ps
+   * - fast_hot
+     - 0.49
+     - 2.27
+     - 0.57
+     - 3.16
+     - 1.99
+     - 106 ps
+     - 184 ps
+
+Long records on the model (``make model-records``, typical, three mismatch samples, 2026-12-20): a
+16384-point spectrum at 118.96 MHz gives 23.13, 23.16 and 24.21 dB, and a two-way ramp in 1/64 LSB
+steps gives a DNL of 0.381, 0.347 and 0.291 LSB and an INL of 0.454, 0.306 and 0.212 LSB, with no
+missing code. The model's latch offsets come from a latch deck with latches of its own, so its
+linearity with mismatch is a sample of the same statistics rather than that of the transistor ramp
+with the same seed.
+
+Curves
+------
+
+.. image:: dnl_inl.png
+
+DNL and INL against code for the nine mismatch samples at three corners.
+
+.. image:: spectrum.png
+
+Output spectrum of the real-number model at typical, mismatch sample 1.
+
+.. image:: wakeup.png
+
+Output code against time after power-down release, at each corner, transistors.
+
+.. image:: frontend_layout.png
+
+The drawn front end, 161.8 x 157.4 um.
+
+Model and logic
+---------------
+
+The real-number model ``model/leoci_model.sv`` has the IP's ports and takes its parameters from block
+simulations at the corner and mismatch sample of its run (``model.rst``). The encoder's bench, reset
+test and layout flow are described in ``logic.rst`` and ``flow.rst``.

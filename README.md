@@ -9,8 +9,11 @@ compare the input with five levels made from two references by capacitive divisi
 interpolates their outputs by four into fifteen offset-sampled second-stage amplifiers, each driving a
 current-mirror-input latch, a precharged second latch and a NAND hold. A constant-gm bias on rppd
 feeds every tail, and a non-overlapping clock generator of static gates makes the switch phases. The
-encoder (bubble correction, one-of-N, Gray ROM) is synthesisable SystemVerilog. The front-end row with
-its interpolation capacitors is drawn in Magic and simulated from its extraction.
+encoder (bubble correction, one-of-N, Gray ROM) is synthesisable SystemVerilog, laid out by the
+kit's stock OpenROAD flow. The front-end row with its interpolation capacitors is drawn in Magic and
+simulated from its extraction. A real-number SystemVerilog model with the IP's ports takes its
+parameters from block simulations of the transistors and carries the SNDR. The reference manual is
+`doc/datasheet.rst`.
 
 ```
  VINP/VINN ──┬─ FE0 (-400 mV) ──┐
@@ -23,54 +26,51 @@ its interpolation capacitors is drawn in Magic and simulated from its extraction
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (2026-12-20), which ran `signoff run` on
-`signoff/frontend.toml` (SIGNOFF PASS) and `signoff/leoci.toml` (SIGNOFF OPEN, every failure on the pending
-list). The converter benches simulate every block as transistors, the front end from its extracted
-layout and the other blocks from their schematics with junction areas and estimated wire loads. Rows
-with samples were run with three fixed-seed mismatch samples at each corner. The margin is the distance
-to the limit on the side that passes, negative when the row is missed.
+Every figure below comes from `signoff run signoff/leoci.toml` on 2026-12-20 on this circuit, and the
+drawn core's row from `signoff run signoff/frontend.toml` (SIGNOFF PASS) on the same day. The converter
+benches simulate every analog block as transistors, the front end from its extracted layout and the
+other blocks from their schematics with junction areas and estimated wire loads. SNDR comes from the
+real-number model, whose parameters come from block simulations at the same corner and mismatch
+sample. Rows with samples were run with three fixed-seed mismatch samples at each corner. The margin is
+the distance to the limit on the side that passes, negative when the row is missed.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
 | function_typical | 0 code errors | 0, all 16 codes | typical | 0 | met |
 | function | 0 code errors | 0 | every corner | 0 | met |
-| dnl | 0.5 LSB | 1.172 LSB | fast_hot, sample 2 | -0.672 LSB | unmet, pending |
-| inl | 0.5 LSB | 1.121 LSB | fast_hot, sample 2 | -0.621 LSB | unmet, pending |
+| dnl | 0.5 LSB | 0.625 LSB | fast_hot, sample 3 | -0.125 LSB | unmet, pending |
+| inl | 0.5 LSB | 0.625 LSB | fast_hot, sample 3 | -0.125 LSB | unmet, pending |
 | missing_codes | 0 | 0 | every sample | 0 | met |
+| sndr (model) | 23 dB | 22.84 dB | fast_hot, sample 2 | -0.16 dB | unmet, pending |
+| model_agreement | 0.15 LSB | 0.0625 LSB | typical | 0.0875 LSB | met |
 | memory (project row) | every transition within one step | met in all 9 samples, largest difference 0.067 LSB | slow_cold | 0.058 LSB to the 0.125 LSB step | met |
 | wakeup | 40 ns | 12.46 ns | slow_cold | 27.5 ns | met |
-| power | 4.5 mW | 3.37 mW | typical | 1.13 mW | met |
+| power | 4.5 mW | 3.28 mW | typical | 1.22 mW | met |
 | powerdown_current | 5 uA | 2.02 uA | fast_hot | 2.98 uA | met |
 | input_capacitance | 350 fF | 343.0 fF | slow_cold | 7.0 fF | met, extracted |
-| fe_phase_margin | 60 deg | 109.9 deg | fast_hot | 49.9 deg | met |
-| s2_phase_margin | 60 deg | 110.5 deg | fast_hot | 50.5 deg | met |
+| fe_phase_margin | 60 deg | 110.4 deg | fast_hot | 50.4 deg | met |
+| s2_phase_margin | 60 deg | 103.0 deg | fast_hot | 43.0 deg | met |
 | bias_startup | 20 ns | 6.07 ns | slow_cold | 13.9 ns | met |
-| dnl_350 (stretch, no mismatch) | 0.5 LSB | 0.113 LSB | typical | 0.387 LSB | met |
+| logic_bench | 0 failures | 0 of 971 checks | one corner | 0 | met |
+| logic_reset | 0 unknown bits | 0 in 54 checks | one corner | 0 | met |
+| logic_slack | 0 ns | 0.109 ns (hold) | fast corner, 5% derate | 0.109 ns | met |
+| logic_route | 0 violations | 0 | routed encoder | 0 | met |
+| dnl_350 (stretch, no mismatch) | 0.5 LSB | 0.117 LSB | typical | 0.383 LSB | met |
 | frontend input_capacitance (drawn core alone) | 350 fF | 343.0 fF | slow_cold | 7.0 fF | met, extracted |
 
-The rows sndr, model_agreement, logic_bench, logic_reset, logic_slack and logic_route are not built
-yet. Every open item, with its figure and reason, is in `signoff/pending`. The planted faults
-(`tests/faults/`) were caught: the bias that never starts by the wakeup row, the switch drains that
-stop short of their bus by LVS.
+Three of the four planted faults (`tests/faults/`) are caught: the bias that never starts by the
+wakeup row, the bubble correction padded with 0 by the logic bench, and the switch drains that stop
+short of their bus by LVS. The fourth, second-stage amplifier 6 with its inputs swapped, moves the
+model's SNDR to 19.49 to 19.91 dB in all nine samples, but the sndr row already fails without it, so
+signoff counts no catch and the fault stays on the pending list until that row passes.
 
-The stability bench gives the chain's small-signal figures at the strobe instant on the extracted
-front end (same run):
-
-| Corner | k1 | A1 | k2 | A2 | G at strobe | tau1 | tau2 |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | 0.52 | 2.22 | 0.59 | 2.38 | 1.61 | 130 ps | 212 ps |
-| slow_cold | 0.54 | 2.25 | 0.62 | 2.22 | 1.69 | 156 ps | 255 ps |
-| fast_hot | 0.49 | 2.28 | 0.55 | 2.64 | 1.61 | 107 ps | 181 ps |
-
-The codes bench gives the clock phases in the converter: the front-end offset switches open 42.1, 54.4
-and 36.9 ps before the second-stage ones, and those 44.4, 52.5 and 36.5 ps before the input switches
-(typical, slow_cold, fast_hot), with non-overlaps of 125 to 229 ps and the strobe 0.85 to 0.98 ns after
-phi2 starts.
-
-The linearity misses are open: the transition levels sit 10 to 16 mV (one sigma) from their ideal
-levels, about three times the offset budget, and the cause is not found (`doc/failures.rst`). The run
-took 317 CPU-minutes and 64 minutes on 8 cores, most of it in the ten linearity ramps of about 26
-CPU-minutes each; both are over their aims and listed as pending.
+DNL, INL and SNDR are open. The model's block simulations split the comparator errors: trip points
+before the latch 4.5 to 6.8 mV and latch offsets 4.6 to 11.6 mV (one sigma), each about twice the
+budget, and a middle slice with a higher k1 than the others. Two changes to the second stage (a shared
+common-mode resistor that takes the latch input pair out of triode, and longer loads that raise the
+gain at the strobe from about 1.6 to 2.0) brought the largest DNL from 1.172 to 0.625 LSB. The analysis
+and the attempts are in `doc/failures.rst`. The run's CPU time is over its aim and listed as pending.
+Every open item, with its figure and reason, is in `signoff/pending`.
 
 ## Use
 
@@ -85,16 +85,24 @@ make test
 
 Both install the Python packages of `requirements.txt` and build the encoder for Icarus, and `make
 typical` also draws the front end with Magic (`make layout`), because the converter benches simulate its
-extraction. ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout's Python module
-(`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command must be installed.
+extraction. ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout and its Python module
+(`$PYTHON_EXE`), Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under
+`$PDK_ROOT` and the `signoff` command must be installed.
 
 `signoff` is the project's sign-off tool and is needed to run the benches. `make signoff` runs
 `signoff run signoff/leoci.toml`, every bench at every corner with the mismatch samples that the rows ask
 for, and `signoff run signoff/frontend.toml` checks the drawn front end alone (DRC, LVS, extraction and
-its input capacitance). Block benches that are no row (clock generator, latch, latch offset, the
-accuracy reference of the ramp) and six crossed corners are in `benches/blocks.toml`, for example
-`signoff sim benches/blocks.toml latch --corner slow_hot`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+its input capacitance). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+The model benches (`sndr`, `agreement`) and the logic benches (`logic`, `flow`) are commands of
+`signoff/leoci.toml`, so `signoff sim signoff/leoci.toml sndr --corner typical` runs the block
+simulations and the model at one corner, and `benches/logic.sh` and `flow/run.sh` also run on their own.
+The model and its use are described in `doc/model.rst`. Block benches that are no row (clock generator,
+latch, latch offset, the accuracy reference of the ramp, the long model records) and six crossed corners
+are in `benches/blocks.toml`, for example `signoff sim benches/blocks.toml latch --corner slow_hot`.
+`make model-records CORNER=typical` runs the long model records, and `make figures RUN="name"` redraws
+the datasheet's curves from the folders of the last `make signoff` (it installs matplotlib).
 
 ## Layout of the repository
 
@@ -102,9 +110,11 @@ is on the pending list.
 | --- | --- |
 | cells/ | one SPICE subcircuit a block; `leoci_analog.spice` is the top level of the analog blocks |
 | layout/ | the Magic script that draws `leoci_frontend`, and the scripts that mark its resistors and draw its picture |
-| benches/ | ngspice testbenches, one a row of the specification, plus block benches and crossed corners in `blocks.toml` |
+| benches/ | ngspice testbenches, one a row of the specification, the block-simulation decks of the model, the model's and the logic's SystemVerilog benches, plus block benches and crossed corners in `blocks.toml` |
+| model/ | the real-number model |
 | rtl/ | the encoder |
-| leoci/ | Python measurement package: Gray decoding, transition levels, DNL, INL, missing codes, code errors, wake-up time |
+| flow/ | the OpenROAD flow script of the encoder, its configuration and constraints |
+| leoci/ | Python measurement package: Gray decoding, transition levels, DNL, INL, missing codes, code errors, wake-up time, SNDR, and the model benches' drivers |
 | signoff/ | the sign-off configurations (converter and drawn front end), the locked limits and the pending list |
 | tests/ | tests of the measurement package, their cases, and the planted faults |
-| doc/ | design notes of the blocks and the layout, crossed corners, design review and design failures |
+| doc/ | datasheet, model, logic and flow, design notes of the blocks and the layout, crossed corners, design review and design failures, and the script that draws the curves |
