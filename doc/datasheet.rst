@@ -130,7 +130,8 @@ Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/leoci.toml`` on 2026-12-20 on this circuit, and
-the drawn core's own row from ``signoff run signoff/frontend.toml`` on the same day. The source says
+the drawn core's own row from ``signoff run signoff/frontend.toml`` on the same day. A clean-clone run
+of ``.ci/run`` on the same day reproduced every figure exactly. The source says
 what was simulated: transistors with the front end from its extraction and the other analog blocks
 from their schematics with junction areas and estimated wire loads, the real-number model with its
 parameters from block simulations of those transistors at the same corner and sample, or the logic

@@ -178,6 +178,14 @@ and in the last clean-clone run of ``.ci/run`` it took about 26 CPU-minutes at s
 its 12-minute aim. That run took 317 CPU-minutes in all (64 minutes on 8 cores). Both are listed in
 ``signoff/pending``.
 
+In the clean-clone run of ``.ci/run`` after the second-stage changes (2026-12-20) each ramp took 10.7
+to 13.1 minutes from its first to its last file, slow_cold 11.0 to 13.1, with the 8 cores loaded
+throughout. A single-threaded run's CPU time is no more than that, so the ramp is at about its aim,
+but no run has measured the CPU time of one ramp alone. The whole run took 217 CPU-minutes and 47
+minutes on 8 cores. The earlier 26 CPU-minutes were read from ``ps`` on a machine running about ten
+other simulations, and the circuit has changed since, so the two runs do not say which part of the
+difference is the circuit.
+
 Ramp span too short for an end transition
 -----------------------------------------
 

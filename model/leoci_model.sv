@@ -22,6 +22,8 @@ module leoci_model #(
   localparam int TABLE_SIZE = 401;
   localparam int TICK_PS = 10;
 
+  // the plan's values stand until a parameter file from the block simulations replaces them
+
   // timing, ps
   real sample_delay_ps = 150.0;
   real strobe_delay_ps = 1050.0;

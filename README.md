@@ -69,7 +69,8 @@ before the latch 4.5 to 6.8 mV and latch offsets 4.6 to 11.6 mV (one sigma), eac
 budget, and a middle slice with a higher k1 than the others. Two changes to the second stage (a shared
 common-mode resistor that takes the latch input pair out of triode, and longer loads that raise the
 gain at the strobe from about 1.6 to 2.0) brought the largest DNL from 1.172 to 0.625 LSB. The analysis
-and the attempts are in `doc/failures.rst`. The run's CPU time is over its aim and listed as pending.
+and the attempts are in `doc/failures.rst`. A clean-clone run of `.ci/run` on the same day reproduced
+every figure exactly and took 217 CPU-minutes and 47 minutes on 8 cores, over the 200 CPU-minute aim.
 Every open item, with its figure and reason, is in `signoff/pending`.
 
 ## Use
