@@ -8,7 +8,8 @@ set cells [dict create]
 proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+               [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -23,7 +24,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-proc device {kind x y args} {
+proc cell_of {kind args} {
     global cells top
     set key "$kind $args"
     if {![dict exists $cells $key]} {
@@ -37,19 +38,15 @@ proc device {kind x y args} {
         }
         load $top
     }
+    return [dict get $cells $key]
+}
+
+proc place {cell x y {orient 0}} {
     box 0 0 0 0
-    getcell [dict get $cells $key] child 0 0 parent [snap $x]um [snap $y]um
+    getcell $cell $orient child 0 0 parent [snap $x]um [snap $y]um
 }
 
-# single-finger mos with a tap ring, centred at x yc
-proc mos {kind w l x yc args} {
-    device $kind $x $yc w $w l $l nf 1 guard 1 {*}$args
-}
-
-# stub geometry of a single-finger mos centred at x yc
-proc sd_x {x l side} { return [expr {$x + $side * ($l / 2.0 + 0.19)}] }
-proc stub_bot {yc w} { return [expr {$yc - $w / 2.0 + 0.135}] }
-proc pad_mid {yc w} { return [expr {$yc + $w / 2.0 + 0.22}] }
+proc device {kind x y args} { place [cell_of $kind {*}$args] $x $y }
 
 # the unused lower gate contact is widened to the minimum metal2 area
 proc low_pad {x yc w} {
@@ -57,606 +54,483 @@ proc low_pad {x yc w} {
     rect metal2 [expr {$x - 0.3}] [expr {$y - 0.145}] [expr {$x + 0.3}] [expr {$y + 0.145}]
 }
 
-set xc 61.05
+# a half tile is drawn in d, the distance from the tile's middle, and mirrored by sign
+set xt 0.0
+set sign 1
+proc X {d} { global xt sign; return [expr {$xt + $sign * $d}] }
+proc R {layer d1 y1 d2 y2} { rect $layer [X $d1] $y1 [X $d2] $y2 }
+proc V {layer d y {w 0.3} {h 0.3}} { via $layer [X $d] $y $w $h }
 
-# cu2 array
-# units stand 3.8 um apart, since neighbouring bottom plates of two slices couple strongly at a narrower pitch
-set p2 3.8
-set y2 4.0
-proc yc2 {r} { global y2 p2; return [expr {$y2 + $r * $p2}] }
-# the middle load columns stand 1.7 um further apart, since they carry the two outputs of slice 4;
-# the origin keeps every direct amplifier drop clear of the tracks on its level
-proc xc2 {i} { global p2; return [expr {5.6 + $i * $p2 + ($i >= 19 ? 1.7 : 0.0)}] }
+# floorplan: cu2 array at the bottom, its output buses, the amplifier row, the cu1 arrays, the switches
+set pitch 44.0
+proc tile_x {s} { global pitch; return [expr {22.0 + $s * $pitch}] }
+set xleft 0.0
+set xright 220.0
+set ya 50.0
+set yvbn [expr {$ya - 10.195}]
+set yphi [expr {$ya - 11.5}]
+set yvdd [expr {$ya - 12.51}]
+set yvss [expr {$ya - 14.6}]
+set ycu1 [expr {$ya + 21.6}]
+set ybus [dict create A [expr {$ya + 31.4}] B [expr {$ya + 30.6}]]
+set ybase [expr {$ya + 33.2}]
+# the input buses run lowest, 3 um apart and 2 um below the clocks, because the inputs are driven in antiphase
+# and a coupling between them counts twice in the input capacitance
+set ysrc [dict create VINP [expr {$ya + 37.6}] VINN [expr {$ya + 40.6}] PHI1 [expr {$ya + 43.4}] \
+                      PHI2 [expr {$ya + 44.6}] VREFN [expr {$ya + 45.8}] VREFP [expr {$ya + 47.0}]]
+set level2 [dict create VSSA [expr {$ya - 20.0}] even_p [expr {$ya - 19.0}] odd_p [expr {$ya - 18.0}] \
+                        even_n [expr {$ya - 17.0}] odd_n [expr {$ya - 16.0}]]
+proc out_level {net} {
+    global level2
+    set side [string tolower [string index $net 1]]
+    set parity [expr {[string index $net 2] % 2 ? "odd" : "even"}]
+    return [dict get $level2 ${parity}_$side]
+}
+set reach [dict create]
+set srcx [dict create]
 
-# bus levels above the array: vssa, two local levels on which each output meets its own columns,
-# then one feed level for each output whose amplifier is out of its local reach
-set level2 {VSSA 0 OP0 1 OP2 1 OP4 1 ON4 1 ON2 1 ON0 1 OP1 2 OP3 2 ON3 2 ON1 2}
-set feed2 {ON2 3 ON0 4 OP4 5 OP2 5 ON4 6 OP3 6 ON1 7}
-proc ylevel {n} { return [expr {26.7 + 2.0 * min($n, 2) + 2.4 * max($n - 2, 0)}] }
-proc ybus2 {net} { global level2; return [ylevel [dict get $level2 $net]] }
-set reach2 [dict create]
-proc reach {dname net x} {
-    upvar #0 $dname d
-    dict lappend d $net $x
+# input pair: one device of ten 2 um fingers, dummy a a b b b b a a dummy. a fingers keep their top gate contacts,
+# b and dummy fingers their bottom ones, because neighbouring contacts of two nets would stand 0.08 um apart
+set pair [cell_of sg13_lv_nmos w 2 l 0.13 nf 10 guard 1]
+proc finger_x {f} { return [expr {-2.295 + 0.51 * ($f - 1)}] }
+load $pair
+foreach f {1 2 3 4 5 6 7 8 9 10} {
+    set x [finger_x $f]
+    if {$f in {2 3 8 9}} {set y1 -1.37; set y2 -1.07; set h1 -1.25; set h2 -1.07} else {set y1 1.07; set y2 1.37; set h1 1.07; set h2 1.25}
+    box values [snap [expr {$x - 0.22}]]um ${y1}um [snap [expr {$x + 0.22}]]um ${y2}um
+    erase
+    box values [snap [expr {$x - 0.065}]]um ${h1}um [snap [expr {$x + 0.065}]]um ${h2}um
+    paint poly
+}
+foreach {f1 f2 y} {2 3 1.22 8 9 1.22 4 7 -1.22} {
+    box values [snap [expr {[finger_x $f1] - 0.215}]]um [expr {$y - 0.105}]um [snap [expr {[finger_x $f2] + 0.215}]]um [expr {$y + 0.105}]um
+    paint metal1
+    box values [snap [expr {[finger_x $f1] - 0.1}]]um [expr {$y - 0.145}]um [snap [expr {[finger_x $f2] + 0.1}]]um [expr {$y + 0.145}]um
+    paint metal2
+}
+# dummy gates tied to their own source and drain, all on the tail, so that the dummies drop out of the netlist
+foreach {f x1 x2} {1 -2.65 -1.94 10 1.94 2.65} {
+    box values [snap [expr {[finger_x $f] - 0.1}]]um -1.8um [snap [expr {[finger_x $f] + 0.1}]]um -1.075um
+    paint metal2
+    box values ${x1}um -1.3um ${x2}um -0.865um
+    paint metal2
+}
+load $top
+
+# after a quarter turn counter-clockwise a finger lies along x at y equal to its former x, with its top contact on the left
+proc region_y {i} { return [expr {-2.55 + 0.51 * $i}] }
+
+# amplifier half: gate and drain straps, offset switch, load, output drop
+proc amplifier_half {} {
+    global sign ya yphi yvdd yvss xt
+    if {$sign < 0} {set fingers {2 3 8 9}; set drains {2 8}} else {set fingers {4 5 6 7}; set drains {4 6}}
+
+    # gate strap on metal3 over the pair's contacts, drain strap above it on metal4 to keep the two apart
+    R metal3 1.12 [expr {$ya - 1.95}] 1.32 [expr {$ya + 5.1}]
+    foreach f $fingers { V via2 1.22 [expr {$ya + [finger_x $f]}] 0.2 0.2 }
+    set yo [expr {$ya - 2.55}]
+    R metal4 0.45 [expr {$yo - 0.15}] 0.75 [expr {$ya + [region_y [lindex $drains end]] + 0.25}]
+    foreach i $drains {
+        set y [expr {$ya + [region_y $i]}]
+        V via2 0.6 $y 0.2 0.2
+        V metal3 0.6 $y 0.3 0.5
+        V via3 0.6 $y 0.2 0.3
+    }
+    V via3 0.6 $yo 0.2 0.2
+
+    # output track under the pair
+    R metal3 0.45 [expr {$yo - 0.1}] 7.8 [expr {$yo + 0.1}]
+
+    # offset switch without a ring, whose metal would couple the gate to vdda: inner contact row to the gate,
+    # outer row to the output, and an n-tap beyond the outer row. its contact rows cover half the finger, because
+    # the coupling between them counts 1 + a1 times at the gate, and the switch has resistance to spare
+    set ym [expr {$ya - 1.0}]
+    device sg13_lv_pmos [X 4.3] $ym w 4 l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 diffcov 50
+    set yi [expr {$ym + 0.6}]
+    R metal3 1.12 [expr {$yi - 0.1}] 4.25 [expr {$yi + 0.1}]
+    V via1 4.045 $yi 0.26 0.36
+    V metal2 4.045 $yi 0.3 0.5
+    V via2 4.045 $yi 0.2 0.2
+    V via1 4.555 [expr {$ym - 0.6}] 0.26 0.36
+    R metal2 4.405 [expr {$yo - 0.15}] 4.705 [expr {$ym - 0.35}]
+    V via2 4.555 $yo 0.2 0.2
+    R metal2 4.0 [expr {$ym + 2.075}] 4.6 [expr {$ym + 2.365}]
+    set yg [expr {$ym - 2.22}]
+    R metal2 4.2 $yg 4.4 [expr {$yphi - 0.15}]
+    V via2 4.3 $yphi 0.2 0.2
+    R nwell 3.585 [expr {$ym - 2.31}] 6.15 [expr {$ym + 2.31}]
+    R nsubdiff 5.45 [expr {$ym - 1.5}] 5.75 [expr {$ym + 1.5}]
+    R nsubdiffcont 5.52 [expr {$ym - 1.4}] 5.68 [expr {$ym + 1.4}]
+    R metal1 5.45 [expr {$ym - 1.5}] 5.75 [expr {$ym + 1.5}]
+    R metal1 5.45 [expr {$yvdd - 0.15}] 5.75 [expr {$ym - 1.4}]
+    V via1 5.6 $yvdd
+    V via2 5.6 $yvdd
+    R metal2 5.4 [expr {$yvdd - 0.2}] 5.8 [expr {$yvdd + 0.2}]
+
+    # load: top contact on the output track, bottom contact on vdda, ring to vssa
+    set yr [expr {$yo - 4.98}]
+    device rppd [X 7.6] $yr w 1 l 9.4 bar 0 guard 1
+    V via2 7.6 $yo 0.2 0.2
+    V via2 7.6 $yvdd 0.2 0.2
+    R metal1 7.45 [expr {$yr - 5.7}] 7.75 [expr {$yvss + 0.1}]
+
+    # pair and tail rings to vssa
+    R metal1 0.93 [expr {$ya - 7.6 + 2.95}] 1.23 [expr {$ya - 3.05}]
+    R metal1 0.93 [expr {$yvss + 0.1}] 1.23 [expr {$ya - 7.6 - 2.95}]
+
+    # output drop onto the track
+    V via3 2.6 $yo 0.2 0.2
 }
 
-# the end-slice loads stand beside their own slice's columns, slice 0 at the edges and slice 4 in the middle
-set columns2 {}
-foreach i {0 1} { lappend columns2 [list $i load OP0] [list [expr {37 - $i}] load ON0] }
-foreach i {17 18} { lappend columns2 [list $i load OP4] [list [expr {37 - $i}] load ON4] }
-for {set k 1} {$k <= 15} {incr k} {
-    lappend columns2 [list [expr {1 + $k}] signal SP$k P $k]
-    lappend columns2 [list [expr {36 - $k}] signal SN$k N $k]
+# cu1 array of a half tile, centred at dc: four units in a 2 x 2 core at 5.2 um, which leaves room for the gate's
+# exit in the middle, inside a ring of twelve dummies on vssa. the ring stands 2 um clear of the core rather than at
+# the unit pitch, because every dummy plate beside a bottom plate adds to the input capacitance
+set dc 11.0
+set rg 8.2
+# units in order: inner lower, outer upper, outer lower, inner upper; the first n go to the a net
+set core [list [list [expr {$dc - 2.6}] -2.6] [list [expr {$dc + 2.6}] 2.6] [list [expr {$dc + 2.6}] -2.6] [list [expr {$dc - 2.6}] 2.6]]
+# bottom-plate exits on metal4: lower units leave sideways, upper units upward
+set exits [list [list [expr {$dc - 4.1}] -2.6] [list [expr {$dc + 2.6}] 4.1] [list [expr {$dc + 4.1}] -2.6] [list [expr {$dc - 2.6}] 4.1]]
+
+proc cu1_half {} {
+    global ycu1 ya core yvss dc rg
+    set yc $ycu1
+    foreach unit $core {
+        lassign $unit d y
+        device cap_cmim [X $d] [expr {$yc + $y}] w 2.4 l 2.4
+    }
+    set ring {}
+    foreach p [list -$rg -2.6 2.6 $rg] {
+        foreach q [list -$rg $rg] { lappend ring [list $p $q] [list $q $p] }
+    }
+    foreach unit [lsort -unique $ring] {
+        lassign $unit d y
+        device cap_cmim [X [expr {$dc + $d}]] [expr {$yc + $y}] w 2.4 l 2.4
+    }
+
+    # dummy ring: bottom plates joined on metal5, top plates on topmetal1 along the ring's outer edge only,
+    # so that the gate net faces no more vssa metal than the dummies' own plates
+    set o [expr {$rg + 1.8}]
+    set i [expr {$rg - 1.8}]
+    foreach {d1 y1 d2 y2} [list -$o -$o $o -$i  -$o $i $o $o  -$o -$o -$i $o  $i -$o $o $o] {
+        R metal5 [expr {$dc + $d1}] [expr {$yc + $y1}] [expr {$dc + $d2}] [expr {$yc + $y2}]
+    }
+    set o [expr {$rg + 1.84}]
+    set i [expr {$rg + 0.2}]
+    foreach {d1 y1 d2 y2} [list -$o -$o $o -$i  -$o $i $o $o  -$o -$o -$i $o  $i -$o $o $o] {
+        R metal6 [expr {$dc + $d1}] [expr {$yc + $y1}] [expr {$dc + $d2}] [expr {$yc + $y2}]
+    }
+    set m [expr {($rg + 2.6) / 2.0}]
+    set e [expr {$rg + 1.02}]
+    foreach {d y} [list -$e -$m -$e $m $e -$m $e $m -$m $e $m $e -$m -$e $m -$e] {
+        V via5 [expr {$dc + $d}] [expr {$yc + $y}] 0.62 0.62
+    }
+
+    # ring down to the amplifiers' vssa line
+    set dt [expr {$dc + $rg + 1.5}]
+    V via4 $dt [expr {$yc - $rg}] 0.2 0.3
+    R metal4 [expr {$dt - 0.15}] [expr {$yvss - 0.15}] [expr {$dt + 0.15}] [expr {$yc - $rg + 0.2}]
+    foreach layer {via3 via2 via1} { V $layer $dt $yvss }
+    foreach layer {metal3 metal2} { V $layer $dt $yvss 0.4 0.4 }
+
+    # active top plates joined as an h, left through its middle on a metal5 island and metal4
+    R metal6 [expr {$dc - 3.6}] [expr {$yc - 3.6}] [expr {$dc - 1.6}] [expr {$yc + 3.6}]
+    R metal6 [expr {$dc + 1.6}] [expr {$yc - 3.6}] [expr {$dc + 3.6}] [expr {$yc + 3.6}]
+    R metal6 [expr {$dc - 1.6}] [expr {$yc - 1.5}] [expr {$dc + 1.6}] [expr {$yc + 1.5}]
+    V via5 $dc $yc 0.62 0.62
+    V via4 $dc $yc 0.3 0.3
+    R metal4 [expr {$dc - 0.15}] [expr {$ya + 4.85}] [expr {$dc + 0.15}] [expr {$yc + 0.15}]
 }
 
-foreach column $columns2 {
-    lassign $column i kind net side k
-    set x [xc2 $i]
-    for {set r 0} {$r < 6} {incr r} { device cap_cmim $x [yc2 $r] w 1.6 l 1.6 }
+# gate route to the pair, and cgd neutralization: the capacitor stands on the gate's metal4 below the array,
+# its top plate reaching the gate through a metal5 island, its bottom plate crossing to the other half's output drop;
+# the two crossings run at different heights
+proc landing_half {} {
+    global sign ya dc
+    set yl [expr {$ya + 5.0}]
+    R metal3 1.12 [expr {$yl - 0.1}] [expr {$dc + 0.2}] [expr {$yl + 0.1}]
+    V via3 $dc $yl 0.3 0.2
 
-    # shorted dummies on the edge rows
-    set y [yc2 0]
-    rect metal5 [expr {$x - 0.5}] [expr {$y - 2.42}] [expr {$x + 0.5}] [expr {$y - 1.1}]
-    via via5 $x [expr {$y - 2.01}] 0.62 0.62
-    set y [yc2 5]
-    if {$kind eq "signal"} {
-        rect metal5 [expr {$x - 0.5}] [expr {$y + 1.1}] [expr {$x + 0.5}] [expr {$y + 2.42}]
-        via via5 $x [expr {$y + 2.01}] 0.62 0.62
-        set bottom [expr {[yc2 0] - 3.5}]
-        rect metal6 [expr {$x - 0.82}] $bottom [expr {$x + 0.82}] [expr {$y + 2.8}]
-        pin $net metal6 [expr {$x - 0.82}] $bottom [expr {$x + 0.82}] [expr {$bottom + 0.5}]
-        set s0 [expr {$k / 4}]
-        set j [expr {$k % 4}]
-        set lo O$side$s0
-        set hi O$side[expr {$s0 + 1}]
-        switch $j {
-            0 {set rows [list $lo $lo $lo $lo]}
-            1 {set rows [list $lo $hi $lo $lo]}
-            2 {set rows [list $lo $hi $hi $lo]}
-            3 {set rows [list $hi $hi $lo $hi]}
-        }
-    } else {
-        # top plate reaches its bus through an island above the last row
-        rect metal6 [expr {$x - 0.82}] [expr {[yc2 0] - 2.8}] [expr {$x + 0.82}] [expr {$y + 2.8}]
-        rect metal5 [expr {$x - 0.45}] [expr {$y + 1.7}] [expr {$x + 0.75}] [expr {$y + 2.42}]
-        via via5 $x [expr {$y + 2.06}] 0.62 0.62
-        via via4 [expr {$x + 0.55}] [expr {$y + 2.0}] 0.2 0.3
-        set yb [ybus2 $net]
-        rect metal4 [expr {$x + 0.45}] [expr {$y + 1.85}] [expr {$x + 0.65}] [expr {$yb + 0.15}]
-        via via3 [expr {$x + 0.55}] $yb 0.2 0.2
-        reach reach2 $net [expr {$x + 0.55}]
-        set rows {VSSA VSSA VSSA VSSA VSSA}
-    }
+    set yc [expr {$ya + 9.0}]
+    device cap_cmim [X $dc] $yc w 1.2 l 1.2
+    set yi [expr {$ya + 6.8}]
+    R metal6 [expr {$dc - 0.82}] [expr {$yi - 0.63}] [expr {$dc + 0.82}] $yc
+    V via5 $dc $yi 0.62 0.62
+    V via4 $dc $yi 0.3 0.3
 
-    # bottom plates to their buses
-    set tracks {}
-    foreach bottom $rows {
-        if {[lsearch $tracks $bottom] < 0} {lappend tracks $bottom}
-    }
-    foreach bottom $tracks offset [lrange {-0.55 0.55} 0 [llength $tracks]-1] {
-        set xt [expr {$x + $offset}]
-        if {$kind eq "signal"} {
-            # tracks alternate sides from column to column, so that a track faces its own net in the next column
-            set xt [expr {$x + ($bottom eq $lo ? -1.2 : 1.2) * ($i % 2 ? -1 : 1)}]
-        }
-        set first ""
-        set r 1
-        foreach b $rows {
-            if {$b eq $bottom} {
-                set yv [expr {[yc2 $r] + 1.15}]
-                via via4 $xt $yv 0.2 0.3
-                via metal4 $xt $yv 0.3 0.5
-                via via3 $xt $yv 0.2 0.3
-                via metal3 $xt $yv 0.3 0.5
-                via via2 $xt $yv 0.2 0.3
-                if {$first eq ""} {set first $r}
-            }
-            incr r
-        }
-        set yb [ybus2 $bottom]
-        rect metal2 [expr {$xt - 0.1}] [expr {[yc2 $first] + 1.0}] [expr {$xt + 0.1}] [expr {$yb + 0.15}]
-        via via2 $xt $yb 0.2 0.2
-        reach reach2 $bottom $xt
-    }
+    if {$sign < 0} {set ys [expr {$ya + 9.8}]} else {set ys [expr {$ya + 8.2}]}
+    R metal5 $dc [expr {$ys - 0.2}] -2.75 [expr {$ys + 0.2}]
+    V via4 -2.6 $ys 0.3 0.3
+    return $ys
 }
 
-# amplifiers
-set yc 51.0
-set ystrip 44.5
-set xleft 1.0
-set xright 117.6
-
-proc amp {k} {
-    global xc yc
-    set ax [expr {$xc - 57.5 + 23 * $k}]
-    set r1 [expr {$ax + 1.6}]
-    set m4 [expr {$ax + 5.0}]
-    set m1 [expr {$ax + 8.5}]
-    set m3 [expr {$ax + 11.5}]
-    set m2 [expr {$ax + 14.5}]
-    set m5 [expr {$ax + 18.0}]
-    set r2 [expr {$ax + 21.4}]
-
-    # devices
-    mos sg13_lv_nmos 8 0.13 $m1 $yc
-    mos sg13_lv_nmos 8 0.13 $m2 $yc
-    mos sg13_lv_nmos 9.5 0.26 $m3 $yc
-    mos sg13_lv_pmos 4 0.13 $m4 $yc
-    mos sg13_lv_pmos 4 0.13 $m5 $yc
-    set yr [expr {$yc + 6.14}]
-    device rppd $r1 $yr w 1 l 9.4 bar 0 guard 1
-    device rppd $r2 $yr w 1 l 9.4 bar 0 guard 1
-    set yn [expr {$yc + 6.2}]
-    device cap_cmim $m4 $yn w 1.2 l 1.2
-    device cap_cmim $m5 $yn w 1.2 l 1.2
-
-    # local tracks
-    set outn [expr {$yc + 1.2}]
-    set outp [expr {$yc + 0.6}]
-    set tail $yc
-    set inp [expr {$yc - 0.6}]
-    set inn [expr {$yc - 1.2}]
-    rect metal3 [expr {$r1 - 0.3}] [expr {$outn - 0.15}] [expr {$m5 + 0.55}] [expr {$outn + 0.15}]
-    rect metal3 [expr {$m4 + 0.25}] [expr {$outp - 0.15}] [expr {$r2 + 0.3}] [expr {$outp + 0.15}]
-    rect metal3 [expr {$m1 - 0.3}] [expr {$tail - 0.15}] [expr {$m2 + 0.6}] [expr {$tail + 0.15}]
-    rect metal3 [expr {$m4 - 0.55}] [expr {$inp - 0.15}] [expr {$m1 + 0.3}] [expr {$inp + 0.15}]
-    rect metal3 [expr {$m2 - 0.3}] [expr {$inn - 0.15}] [expr {$m5 + 0.55}] [expr {$inn + 0.15}]
-
-    # stubs onto tracks
-    via via2 [sd_x $m1 0.13 -1] $outn 0.2 0.3
-    via via2 [sd_x $m1 0.13 1] $tail 0.2 0.3
-    via via2 [sd_x $m2 0.13 -1] $outp 0.2 0.3
-    via via2 [sd_x $m2 0.13 1] $tail 0.2 0.3
-    via via2 [sd_x $m3 0.26 -1] $tail 0.2 0.3
-    via via2 [sd_x $m4 0.13 -1] $inp 0.2 0.3
-    via via2 [sd_x $m4 0.13 1] $outn 0.2 0.3
-    via via2 [sd_x $m5 0.13 -1] $inn 0.2 0.3
-    via via2 [sd_x $m5 0.13 1] $outp 0.2 0.3
-    via via2 $r1 $outn
-    rect metal2 [expr {$r2 - 0.1}] [expr {$outp - 0.15}] [expr {$r2 + 0.1}] [expr {$yr - 4.8}]
-    via via2 $r2 $outp 0.2 0.3
-
-    # gates
-    foreach {x w} [list $m1 8 $m2 8 $m3 9.5 $m4 4 $m5 4] {
-        low_pad $x $yc $w
-        set yg [pad_mid $yc $w]
-        rect metal2 [expr {$x - 0.3}] [expr {$yg - 0.145}] [expr {$x + 0.3}] [expr {$yg + 0.145}]
-        via via2 $x $yg 0.2 0.29
-    }
-    foreach x [list $m1 $m2] {
-        set yg [pad_mid $yc 8]
-        via via3 $x $yg 0.2 0.29
-        rect metal3 [expr {$x - 0.3}] [expr {$yg - 0.145}] [expr {$x + 0.3}] [expr {$yg + 0.145}]
-    }
-    via via3 $m1 $inp
-    via via3 $m2 $inn
-
-    # loads and n-well taps to vdda
-    set yv [expr {$yc + 11.12}]
-    via via2 $r1 $yv
-    via via2 $r2 $yv
-    foreach x [list $m4 $m5] {
-        rect metal1 [expr {$x - 0.15}] [expr {$yc + 2.51}] [expr {$x + 0.15}] [expr {$yv + 0.15}]
-        rect metal2 [expr {$x - 0.15}] [expr {$yv - 0.45}] [expr {$x + 0.15}] [expr {$yv + 0.15}]
-        via via1 $x $yv
-        via via2 $x $yv
+# switches of one bottom-plate net, drawn with the schematic's fingers: input fingers of 1 um, reference fingers
+# of 2.5 um (vrefp) or 0.5 um (vrefn). sources are even regions, strapped above the device; drains drop to the
+# bottom-plate bus below. the devices stand on a shared tap strip without rings, which would load the bottom plates
+proc plate_switch {dl n w gate source net} {
+    global ybase ysrc ybus reach srcx
+    set dd [expr {$dl + 0.75 + 0.51 * $n / 2.0}]
+    set yd [expr {$ybase + $w / 2.0 + 0.5}]
+    set ytop [expr {$yd + $w / 2.0}]
+    set ysw [expr {$ytop + 0.7}]
+    device sg13_lv_nmos [X $dd] $yd w $w l 0.13 nf $n conn_gates 1 viagate 0
+    if {$n == 1} {
+        # the lone lower gate contact is widened to the minimum metal1 area
+        R metal1 [expr {$dd - 0.3}] [expr {$yd - $w / 2.0 - 0.32}] [expr {$dd + 0.3}] [expr {$yd - $w / 2.0 - 0.12}]
     }
 
-    # tap rings to the vssa strip
-    global ystrip
-    foreach {x w} [list $m1 8 $m2 8 $m3 9.5] {
-        set yb [expr {$yc - $w / 2.0 - 0.51}]
-        rect metal1 [expr {$x - 0.75}] [expr {$ystrip}] [expr {$x - 0.45}] $yb
-    }
-    foreach x [list $r1 $r2] {
-        rect metal1 [expr {$x - 0.15}] $ystrip [expr {$x + 0.15}] [expr {$yr - 5.61}]
-    }
-    set xs [sd_x $m3 0.26 1]
-    set yb [stub_bot $yc 9.5]
-    rect metal2 [expr {$xs - 0.1}] $yb [expr {$m3 + 0.9}] [expr {$yb + 0.2}]
-    rect metal2 [expr {$m3 + 0.6}] [expr {$ystrip - 0.15}] [expr {$m3 + 0.9}] [expr {$yb + 0.2}]
-    via via1 [expr {$m3 + 0.75}] $ystrip
-
-    # cgd neutralization: top plate through an m5 island, bottom plate straight down
-    foreach {x dir top bottom} [list $m4 -1 $inp $outp $m5 1 $inn $outn] {
-        set xi [expr {$x + 0.4 * $dir}]
-        set xo [expr {$x - 0.4 * $dir}]
-        if {$dir < 0} {
-            rect metal6 [expr {$xi - 0.73}] [expr {$yn - 0.82}] [expr {$x + 0.82}] [expr {$yc + 9.4}]
+    set yb [dict get $ybus [string index $net 3]]
+    set d0 [expr {$dd - 0.51 * $n / 2.0}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set di [expr {$d0 + 0.51 * $i}]
+        if {$i % 2} {
+            R metal2 [expr {$di - 0.1}] [expr {$yb - 0.15}] [expr {$di + 0.1}] $yd
+            V via2 $di $yb 0.2 0.2
+            dict lappend reach $net [X $di]
         } else {
-            rect metal6 [expr {$x - 0.82}] [expr {$yn - 0.82}] [expr {$xi + 0.73}] [expr {$yc + 9.4}]
+            R metal2 [expr {$di - 0.1}] $yd [expr {$di + 0.1}] [expr {$ysw + 0.1}]
         }
-        rect metal5 [expr {$xi - 0.41}] [expr {$yc + 7.75}] [expr {$xi + 0.41}] [expr {$yc + 9.02}]
-        via via5 $xi [expr {$yc + 8.61}] 0.62 0.62
-        via via4 $xi [expr {$yc + 8.0}]
-        rect metal4 [expr {$xi - 0.15}] [expr {$top - 0.15}] [expr {$xi + 0.15}] [expr {$yc + 8.15}]
-        via via3 $xi $top
-        # the output riser runs on beside the input riser, and on the n side down past the outp track, so that each
-        # input couples as much to its own non-inverting output as the offset switch couples it to the inverting one
-        via via4 $xo [expr {$yn - 0.85}]
-        set low [expr {$dir < 0 ? 0.0 : 1.8}]
-        rect metal4 [expr {$xo - 0.15}] [expr {$bottom - 0.15 - $low}] [expr {$xo + 0.15}] [expr {$yc + 8.15}]
-        via via3 $xo $bottom
     }
 
-    # outputs down to the cu2 buses
-    # the drain stub steps left first, clear of the lower gate contact
-    global feed2
-    foreach {x net} [list $m1 ON$k $m2 OP$k] {
-        if {[dict exists $feed2 $net]} {set yb [ylevel [dict get $feed2 $net]]} else {set yb [ybus2 $net]}
-        set ys [stub_bot $yc 8]
-        rect metal2 [expr {$x - 0.8}] $ys [expr {$x - 0.155}] [expr {$ys + 0.2}]
-        rect metal2 [expr {$x - 0.8}] [expr {$yb - 0.15}] [expr {$x - 0.6}] [expr {$ys + 0.2}]
-        via via2 [expr {$x - 0.7}] $yb 0.2 0.2
-        global dropx2
-        dict set dropx2 $net [expr {$x - 0.7}]
+    # sources up to their bus
+    set dr [expr {$dd + 0.51 * $n / 2.0 + 0.5}]
+    set yb [dict get $ysrc $source]
+    R metal2 [expr {$d0 - 0.1}] [expr {$ysw - 0.1}] [expr {$dr + 0.15}] [expr {$ysw + 0.1}]
+    V via2 $dr $ysw 0.2 0.2
+    R metal3 [expr {$dr - 0.15}] [expr {$ysw - 0.1}] [expr {$dr + 0.15}] [expr {$yb + 0.15}]
+    V via3 $dr $yb 0.3 0.2
+    dict lappend srcx $source [X $dr]
+
+    # gate from the end of its upper contact row up to its bus
+    set yg [expr {$ytop + 0.22}]
+    set dg [expr {$d0 - 0.6}]
+    R metal1 [expr {$dg - 0.13}] [expr {$yg - 0.08}] $dd [expr {$yg + 0.08}]
+    R metal1 [expr {$dg - 0.2}] [expr {$yg - 0.13}] [expr {$dg + 0.2}] [expr {$yg + 0.13}]
+    V via1 $dg $yg 0.26 0.26
+    V metal2 $dg $yg 0.3 0.5
+    V via2 $dg $yg 0.2 0.2
+    set yb [dict get $ysrc $gate]
+    R metal3 [expr {$dg - 0.15}] [expr {$yg - 0.1}] [expr {$dg + 0.15}] [expr {$yb + 0.15}]
+    V via3 $dg $yb 0.2 0.2
+    dict lappend srcx $gate [X $dg]
+    return [expr {$dr + 0.15}]
+}
+
+# bottom plates of a half tile, their switches and buses
+proc bottom_half {slice} {
+    global sign core exits ycu1 ybus reach
+    if {$sign < 0} {set side P; set vin VINP; set refs {A VREFP B VREFN}} else {set side N; set vin VINN; set refs {A VREFN B VREFP}}
+    set reach [dict create]
+    foreach unit {0 1 2 3} {
+        set half [expr {$unit < $slice ? "A" : "B"}]
+        set net B$side$slice$half
+        lassign [lindex $exits $unit] d dy
+        set y [expr {$ycu1 + $dy}]
+        V via4 $d $y [expr {$dy > 0 ? 0.3 : 0.2}] [expr {$dy > 0 ? 0.2 : 0.3}]
+        set yb [dict get $ybus $half]
+        R metal4 [expr {$d - 0.1}] [expr {$y - 0.15}] [expr {$d + 0.1}] [expr {$yb + 0.15}]
+        V via3 $d $yb 0.2 0.2
+        dict lappend reach $net [X $d]
     }
-    return [list $m1 $m2]
+    # each net's reference switch, then its input switch, then a wider gap, so that no input riser runs beside a clock riser
+    set dl 1.2
+    foreach half {A B} n [list $slice [expr {4 - $slice}]] {
+        if {$n == 0} continue
+        set net B$side$slice$half
+        set vref [dict get $refs $half]
+        set wref [expr {$vref eq "VREFP" ? 2.5 : 0.5}]
+        set dl [expr {[plate_switch $dl $n $wref PHI2 $vref $net] + 0.5}]
+        set dl [expr {[plate_switch $dl $n 1 PHI1 $vin $net] + 1.5}]
+    }
+    dict for {net xs} $reach {
+        set y [dict get $ybus [string index $net 3]]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.1}]
+    }
 }
 
-# topmetal1 shields between neighbouring amplifiers, tied down to the vssa strip
-for {set k 1} {$k < 5} {incr k} {
-    set x [expr {$xc - 57.5 + 23 * $k}]
-    foreach layer {via1 via2 via3 via4} { via $layer $x $ystrip }
-    foreach layer {metal2 metal3 metal4} { via $layer $x $ystrip 0.4 0.4 }
-    rect metal5 [expr {$x - 0.31}] [expr {$ystrip - 0.31}] [expr {$x + 0.31}] [expr {$ystrip + 0.31}]
-    via via5 $x $ystrip 0.62 0.62
-    rect metal6 [expr {$x - 0.82}] [expr {$ystrip - 0.82}] [expr {$x + 0.82}] [expr {$yc + 9.6}]
+# tiles
+set drops [dict create]
+for {set s 0} {$s < 5} {incr s} {
+    set xt [tile_x $s]
+    place $pair $xt $ya 270
+    device sg13_lv_nmos $xt [expr {$ya - 7.6}] w 4.75 l 0.26 nf 2 guard 1
+
+    # tail: drain on the shared strap, sources out to the ring, gates on vbn
+    rect metal3 [expr {$xt - 0.1}] [expr {$ya - 7.8}] [expr {$xt + 0.1}] [expr {$ya + [region_y 10] + 0.2}]
+    foreach i {0 1 3 5 7 9 10} { via via2 $xt [expr {$ya + [region_y $i]}] 0.2 0.2 }
+    via via2 $xt [expr {$ya - 7.6}] 0.2 0.2
+    foreach x {-1 1} {
+        rect metal1 [expr {$xt + $x * 0.7}] [expr {$ya - 8.1}] [expr {$xt + $x * 1.1}] [expr {$ya - 7.1}]
+    }
+    foreach y [list $yvbn [expr {$ya - 7.6 + 2.595}]] {
+        rect metal2 [expr {$xt - 0.42}] [expr {$y - 0.145}] [expr {$xt + 0.42}] [expr {$y + 0.145}]
+    }
+    foreach x {-0.32 0.32} { via via2 [expr {$xt + $x}] $yvbn 0.2 0.2 }
+
+    foreach sign {-1 1} side {P N} {
+        amplifier_half
+        set ys [landing_half]
+        cu1_half
+        bottom_half $s
+        # output of this half, dropped to its cu2 bus from the other half's capacitor crossing
+        if {$side eq "P"} {set net ON$s} else {set net OP$s}
+        dict set drops $net [list [X 2.6] [expr {$ys}]]
+    }
 }
 
-set dropx2 [dict create]
-set gates {}
-for {set k 0} {$k < 5} {incr k} {
-    lassign [amp $k] gp gn
-    lappend gates GP$k $gp GN$k $gn
+# the crossing of each half ends at the other half's output drop
+dict for {net drop} $drops {
+    lassign $drop x ys
+    set side [string index $net 1]
+    set s [string index $net 2]
+    set other [expr {$side eq "N" ? "OP$s" : "ON$s"}]
+    set ytop [lindex [dict get $drops $other] 1]
+    set yb [out_level $net]
+    rect metal4 [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$ytop + 0.15}]
+    via via3 $x $yb 0.2 0.2
+    dict lappend reach2 $net $x
 }
 
 # row-wide amplifier nets
-foreach {net y1 y2} [list PHI1E1B [expr {$yc + 2.075}] [expr {$yc + 2.365}] VBN [expr {$yc + 4.825}] [expr {$yc + 5.115}] \
-                     VDDA [expr {$yc + 10.97}] [expr {$yc + 11.27}]] {
-    rect metal3 $xleft $y1 $xright $y2
-    pin $net metal3 $xleft $y1 [expr {$xleft + 0.6}] $y2
+foreach {net y} [list VBN $yvbn PHI1E1B $yphi VDDA $yvdd] {
+    rect metal3 $xleft [expr {$y - 0.15}] $xright [expr {$y + 0.15}]
+    pin $net metal3 $xleft [expr {$y - 0.15}] [expr {$xleft + 0.6}] [expr {$y + 0.15}]
 }
-rect metal1 -3.2 [expr {$ystrip - 0.2}] $xright [expr {$ystrip + 0.2}]
+rect metal1 $xleft [expr {$yvss - 0.2}] $xright [expr {$yvss + 0.2}]
 
-# cu2 buses
-# an output with a feed level joins it through a metal4 jog just past the end of its local bus
-foreach net [dict keys $level2] {
-    set xs [dict get $reach2 $net]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    if {$net eq "VSSA"} {set x1 -3.2}
-    set y [ybus2 $net]
-    if {[dict exists $dropx2 $net]} {
-        set xd [dict get $dropx2 $net]
-        if {[dict exists $feed2 $net]} {
-            set yf [ylevel [dict get $feed2 $net]]
-            if {$xd > $x2} {set xj [expr {$x2 + 0.3}]; set x2 [expr {$xj + 0.3}]} else {set xj [expr {$x1 - 0.3}]; set x1 [expr {$xj - 0.3}]}
-            via via3 $xj $y 0.3 0.2
-            rect metal4 [expr {$xj - 0.15}] [expr {$y - 0.1}] [expr {$xj + 0.15}] [expr {$yf + 0.1}]
-            via via3 $xj $yf 0.3 0.2
-            rect metal3 [expr {min($xj, $xd) - 0.3}] [expr {$yf - 0.1}] [expr {max($xj, $xd) + 0.3}] [expr {$yf + 0.1}]
-        } else {
-            set x1 [expr {min($x1, $xd - 0.3)}]
-            set x2 [expr {max($x2, $xd + 0.3)}]
-        }
-    }
-    rect metal3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
-}
-
-# cu1 array
-# the shorted dummy rows stand 2.6 um off the active rows, which keeps the top-plate net's coupling to the bottom plates small
-# buses of neighbouring slices stand 2 um further apart, with a vssa shield between them
-proc yu {m} { global yc; return [expr {$yc + 14.0 + 3.0 * $m + 2.0 * ($m / 2)}] }
-proc yc1 {r} { return [expr {[yu 9] + [lindex {5.8 12.0 16.2 22.4} $r]}] }
-
-# group m holds columns m+1 and 20-m, outermost first; each slice's two sides stand together,
-# and neighbouring groups of one side are at most two slices apart
-set order {GP0 GN0 GN1 GP1 GP3 GN3 GN4 GP4 GP2 GN2}
-
-# columns of opposite sides sit 1.2 um further apart, since their plates couple in antiphase;
-# columns of two slices sit 8 um apart to hold a topmetal2 shield at the minimum spacing
-proc group {j} {
-    if {$j == 0 || $j == 21} {return 0}
-    return [expr {min($j - 1, 20 - $j)}]
-}
-set colx {0.0}
-for {set j 1} {$j < 22} {incr j} {
-    set step 5.0
-    set here [lindex $order [group $j]]
-    set before [lindex $order [group [expr {$j - 1}]]]
-    if {$j == 1 || $j == 21} {
-        set step 6.2
-    } elseif {[string index $here 2] ne [string index $before 2]} {
-        set step 8.0
-    } elseif {[string index $here 1] ne [string index $before 1]} {
-        set step 6.2
-    }
-    lappend colx [expr {[lindex $colx end] + $step}]
-}
-set shift [expr {$xc - [lindex $colx end] / 2.0}]
-proc xc1 {j} { global colx shift; return [expr {[lindex $colx $j] + $shift}] }
-set units [dict create]
-foreach net $order {dict set units $net {}}
-for {set m 0} {$m < 10} {incr m} {
-    set net [lindex $order $m]
-    set a [expr {$m + 1}]
-    set b [expr {20 - $m}]
-    dict set units $net [list [list $a 1] [list $b 2] [list $a 2] [list $b 1]]
-}
-
-# bottom net of every active unit, cross-coupled so that two-unit halves share a centroid
-set bottoms [dict create]
-foreach side {P N} {
-    for {set i 0} {$i < 5} {incr i} {
-        set n 0
-        foreach unit [dict get $units G$side$i] {
-            if {$n < $i} {set half A} else {set half B}
-            dict set bottoms $unit B$side$i$half
-            incr n
-        }
-    }
-}
-
-set reach1 [dict create]
-for {set j 0} {$j < 22} {incr j} {
-    set x [xc1 $j]
-    set m [group $j]
-    if {$j == 0 || $j == 21} {
-        rect metal5 [expr {$x - 1.8}] [yc1 0] [expr {$x + 1.8}] [yc1 3]
-    }
-    for {set r 0} {$r < 4} {incr r} { device cap_cmim $x [yc1 $r] w 2.4 l 2.4 }
-
-    # shorted dummies on the edge rows
-    rect metal5 [expr {$x - 0.5}] [expr {[yc1 0] - 2.82}] [expr {$x + 0.5}] [expr {[yc1 0] - 1.5}]
-    via via5 $x [expr {[yc1 0] - 2.41}] 0.62 0.62
-    rect metal5 [expr {$x - 0.5}] [expr {[yc1 3] + 1.5}] [expr {$x + 0.5}] [expr {[yc1 3] + 2.82}]
-    via via5 $x [expr {[yc1 3] + 2.41}] 0.62 0.62
-    # top plates joined on topmetal2, whose fringe onto the bottom plates is far weaker than a topmetal1 strap's
-    foreach r {0 3} {
-        set sign [expr {$r == 0 ? -1 : 1}]
-        rect metal6 [expr {$x - 1.0}] [yc1 $r] [expr {$x + 1.0}] [expr {[yc1 $r] + 3.2 * $sign}]
-    }
-    # the upper dummy row is left off the strap and tied to vssa, which shortens the strap beside the next group's
-    set last [expr {$j == 0 || $j == 21 ? 3 : 2}]
-    for {set r 0} {$r <= $last} {incr r} { via via6 $x [yc1 $r] 1.9 1.9 }
-    rect metal7 [expr {$x - 1.0}] [expr {[yc1 0] - 1.0}] [expr {$x + 1.0}] [expr {[yc1 $last] + 1.0}]
-    if {$j == 0 || $j == 21} {
-        # the side columns are tied to vssa at the tap strip, so that no slice input carries their plates
-        continue
-    }
-
-    # below the array the top plate leaves on metal5 from the dummy tab, since thick top metal would load the slice input more
-    rect metal5 [expr {$x - 0.1}] [expr {[yu $m] - 0.1}] [expr {$x + 0.1}] [expr {[yc1 0] - 1.5}]
-
-    # bottom plates up to the switch buses
-    set nets {}
-    foreach r {1 2} {
-        set b [dict get $bottoms [list $j $r]]
-        if {[lsearch $nets $b] < 0} {lappend nets $b}
-    }
-    foreach net $nets offset [lrange {-0.6 0.6} 0 [llength $nets]-1] {
-        set xt [expr {$x + $offset}]
-        set first 0
-        foreach r {1 2} {
-            if {[dict get $bottoms [list $j $r]] eq $net} {
-                via via4 $xt [expr {[yc1 $r] + 1.5}] 0.2 0.3
-                if {!$first} {set first $r}
-            }
-        }
-        dict lappend reach1 $net $xt
-        dict lappend tracks1 $net [list $xt [expr {[yc1 $first] + 1.35}]]
-    }
-}
-
-# upper dummy row to the side columns
-rect metal5 [xc1 0] [expr {[yc1 3] + 2.3}] [xc1 21] [expr {[yc1 3] + 2.82}]
-
-# top-plate buses, nested so that no strap crosses another bus
-for {set m 0} {$m < 10} {incr m} {
-    set a [expr {$m + 1}]
-    set b [expr {20 - $m}]
-    rect metal5 [expr {[xc1 $a] - 0.1}] [expr {[yu $m] - 0.1}] [expr {[xc1 $b] + 0.1}] [expr {[yu $m] + 0.1}]
-}
-
-# drops from the buses to the pair gates
-# a drop falls straight onto its gate where the bus spans it; a gate beyond its bus is reached by a metal3 jog
-# and a drop midway between two columns, so that no drop runs under another group's strap
-set dropx1 {}
-foreach net {GP0 GN0 GP1 GN1 GP2 GN2 GP3 GN3 GP4 GN4} {
-    set m [lsearch $order $net]
-    set xg [dict get $gates $net]
-    set y [yu $m]
-    set x1 [xc1 [expr {$m + 1}]]
-    set x2 [xc1 [expr {20 - $m}]]
-    if {[string index $net 1] eq "P"} {set ytrack [expr {$yc - 0.6}]} else {set ytrack [expr {$yc - 1.2}]}
-    if {$xg > $x1 + 0.5 && $xg < $x2 - 0.5} {
-        via via4 $xg $y 0.2 0.3
-        rect metal4 [expr {$xg - 0.1}] [expr {$ytrack - 0.15}] [expr {$xg + 0.1}] [expr {$y + 0.15}]
-        continue
-    }
-    set j [lsearch -real -sorted -bisect [lmap c $colx {expr {$c + $shift}}] $xg]
-    set xv [expr {([xc1 $j] + [xc1 [expr {$j + 1}]]) / 2.0}]
-    lappend dropx1 $xv
-    via via4 $x2 $y 0.3 0.3
-    via metal4 $x2 $y 0.5 0.3
-    via via3 $x2 $y
-    rect metal3 [expr {$x2 - 0.15}] [expr {$y - 0.15}] [expr {$xv + 0.15}] [expr {$y + 0.15}]
-    via via3 $xv $y
-    if {abs($xv - $xg) < 0.6} {
-        rect metal4 [expr {$xg - 0.15}] [expr {$ytrack - 0.15}] [expr {$xg + 0.15}] [expr {$y + 0.15}]
-        continue
-    }
-    set ylow [expr {$yc + 12.2}]
-    rect metal4 [expr {$xv - 0.15}] [expr {$ylow - 0.15}] [expr {$xv + 0.15}] [expr {$y + 0.15}]
-    via via3 $xv $ylow
-    rect metal3 [expr {min($xv, $xg) - 0.15}] [expr {$ylow - 0.15}] [expr {max($xv, $xg) + 0.15}] [expr {$ylow + 0.15}]
-    via via3 $xg $ylow
-    rect metal4 [expr {$xg - 0.15}] [expr {$ytrack - 0.15}] [expr {$xg + 0.15}] [expr {$ylow + 0.15}]
-}
-
-# vssa shields between slices
-# a topmetal1 and topmetal2 fence stands in every gap between two slices' columns and reaches the upper dummy line;
-# below the array it continues on metal5 beside the straps and between the two slices' buses
-set gaps {}
-for {set j 2} {$j <= 10} {incr j} {
-    if {[string index [lindex $order [group $j]] 2] ne [string index [lindex $order [group [expr {$j - 1}]]] 2]} {
-        set left [expr {([xc1 [expr {$j - 1}]] + [xc1 $j]) / 2.0}]
-        set right [expr {([xc1 [expr {21 - $j}]] + [xc1 [expr {22 - $j}]]) / 2.0}]
-        lappend gaps [expr {$j - 2}] $left $right
-    }
-}
-foreach {m left right} $gaps {
-    set ys [expr {([yu $m] + [yu [expr {$m + 1}]]) / 2.0}]
-    rect metal5 [expr {$left - 0.15}] [expr {$ys - 0.1}] [expr {$right + 0.15}] [expr {$ys + 0.1}]
-    foreach x [list $left $right] {
-        # the metal5 leg steps aside where a gate drop falls in the same gap, to keep off the drop
-        set xf $x
-        foreach xv $dropx1 {
-            if {abs($xv - $x) < 0.8} {set xf [expr {$x + ($x < $xc ? 1.0 : -1.0)}]}
-        }
-        set yj [expr {[yc1 0] - 4.0}]
-        rect metal5 [expr {$xf - 0.15}] [expr {$ys - 0.1}] [expr {$xf + 0.15}] [expr {$yj + 0.15}]
-        rect metal5 [expr {min($x, $xf) - 0.15}] [expr {$yj - 0.15}] [expr {max($x, $xf) + 0.15}] [expr {$yj + 0.15}]
-        rect metal5 [expr {$x - 0.15}] [expr {$yj - 0.15}] [expr {$x + 0.15}] [expr {[yc1 0] + 2.5}]
-        via via5 $x [expr {[yc1 0] - 2.5}] 0.62 0.62
-
-        rect metal6 [expr {$x - 0.95}] [expr {[yc1 0] - 3.2}] [expr {$x + 0.95}] [expr {[yc1 3] + 5.35}]
-        rect metal7 [expr {$x - 1.0}] [expr {[yc1 0] - 3.2}] [expr {$x + 1.0}] [expr {[yc1 3] + 5.35}]
-        via via6 $x [expr {[yc1 0] - 0.6}] 1.9 1.9
-        via via6 $x [expr {[yc1 3] + 4.4}] 1.9 1.9
-        via via5 $x [expr {[yc1 3] + 2.56}] 0.62 0.62
-    }
-}
-
-# switches
-set ybase [expr {[yc1 3] + 19.7}]
-# nets with one unit, whose buses are short, meet at the gap between the sides
-set busp {BN0B BN4A BN2A BN2B BN1B BN3A BN3B BN1A BP1A BP3B BP1B BP3A BP2A BP2B BP4A BP0B}
-# the two sides' buses are kept apart, because the inputs are driven in antiphase and a coupling between them counts twice
-proc ybp {net} {
-    global busp
-    set n [lsearch $busp $net]
-    return [expr {[yc1 3] + 3.9 + 0.8 * $n + ($n >= 8 ? 3.0 : 0.0)}]
-}
-# the input buses run low, over the short input switches, and share one track: p side left, n side right
-set src {VINP VINN PHI1 PHI2 VREFN VREFP}
-proc ysrc {net} {
-    global ybase
-    return [expr {$ybase + [dict get {VINP 5.5 VINN 5.5 PHI1 7.5 PHI2 11.6 VREFN 13.6 VREFP 15.6} $net]}]
-}
-
-# one input and one reference switch for every bottom-plate net, each in the free slots of its side nearest its own bus;
-# they stand on a shared tap strip rather than in rings, which would add to the bottom-plate capacitance
-set switches {}
-set srcx [dict create]
-foreach side {P N} {
-    for {set i 0} {$i < 5} {incr i} {
-        foreach half {A B} count [list $i [expr {4 - $i}]] {
-            if {$count == 0} continue
-            set net B$side$i$half
-            if {$side eq "P"} {set vin VINP} else {set vin VINN}
-            if {($side eq "P") == ($half eq "A")} {
-                set vref VREFP; set wref [expr {2.5 * $count}]
-            } else {
-                set vref VREFN; set wref [expr {0.5 * $count}]
-            }
-            set xs [dict get $reach1 $net]
-            set lo [tcl::mathfunc::min {*}$xs]
-            set hi [tcl::mathfunc::max {*}$xs]
-            lappend switches [list [expr {$hi - $lo}] [expr {($hi + $lo) / 2}] $net $vin $count $vref $wref]
-        }
-    }
-}
-set switches [lsort -real -index 0 $switches]
-set free [dict create P {} N {}]
-for {set s 0} {$s < 16} {incr s} {
-    dict lappend free P $s
-    dict lappend free N [expr {$s + 16}]
-}
-
-foreach sw $switches {
-    lassign $sw span middle net vin win vref wref
-    set side [string index $net 1]
-    set near {}
-    foreach s [dict get $free $side] { lappend near [list [expr {abs($xc + ($s - 15.5) * 2.9 - $middle)}] $s] }
-    set near [lsort -real -index 0 $near]
-    set pair [lsort -integer [list [lindex $near 0 1] [lindex $near 1 1]]]
-    dict set free $side [lsearch -all -inline -not -exact [lsearch -all -inline -not -exact [dict get $free $side] [lindex $pair 0]] [lindex $pair 1]]
-    foreach {w gate source} [list $win PHI1 $vin $wref PHI2 $vref] s $pair {
-        set x [expr {$xc + ($s - 15.5) * 2.9}]
-        set ys [expr {$ybase + $w / 2.0 + 0.365}]
-        set yt [expr {$ys + $w / 2.0 + 0.365}]
-        device sg13_lv_nmos $x $ys w $w l 0.13 nf 1 viasrc 0 viadrn 0
-        low_pad $x $ys $w
-
-        # drain left and down to its bus; the kit's own drain via would sit too close to the gate contact of a 0.5 um device
-        set yb [ybp $net]
-        via via1 [sd_x $x 0.13 -1] $ys 0.3 0.21
-        rect metal2 [expr {$x - 0.8}] [expr {$ys - 0.105}] [expr {$x - 0.105}] [expr {$ys + 0.105}]
-        rect metal2 [expr {$x - 0.8}] [expr {$yb - 0.15}] [expr {$x - 0.6}] [expr {$ys + 0.105}]
-        via via2 [expr {$x - 0.7}] $yb 0.2 0.2
-        dict lappend reach1 $net [expr {$x - 0.7}]
-
-        # source right and up to its bus
-        set yb [ysrc $source]
-        via via1 [sd_x $x 0.13 1] $ys 0.3 0.21
-        rect metal2 [expr {$x + 0.105}] [expr {$ys - 0.105}] [expr {$x + 0.9}] [expr {$ys + 0.105}]
-        via via2 [expr {$x + 0.75}] $ys 0.3 0.21
-        rect metal3 [expr {$x + 0.6}] [expr {$ys - 0.105}] [expr {$x + 0.9}] [expr {$yb + 0.15}]
-        via via3 [expr {$x + 0.75}] $yb 0.3 0.2
-        dict lappend srcx $source [expr {$x + 0.75}]
-
-        # gate across to its own riser
-        set yb [ysrc $gate]
-        rect metal2 [expr {$x - 1.0}] [expr {$yt - 0.29}] [expr {$x + 0.1}] $yt
-        via via2 [expr {$x - 0.9}] [expr {$yt - 0.145}] 0.2 0.29
-        rect metal3 [expr {$x - 1.0}] [expr {$yt - 0.29}] [expr {$x - 0.8}] [expr {$yb + 0.15}]
-        via via3 [expr {$x - 0.9}] $yb 0.2 0.2
-        dict lappend srcx $gate [expr {$x - 0.9}]
-    }
-}
-
-# bottom-plate buses and the array tracks that reach them
-dict for {net points} $tracks1 {
-    foreach point $points {
-        lassign $point xt ylow
-        set yb [ybp $net]
-        rect metal4 [expr {$xt - 0.1}] $ylow [expr {$xt + 0.1}] [expr {$yb + 0.15}]
-        via via3 $xt $yb 0.2 0.2
-    }
-}
-foreach net $busp {
-    set xs [dict get $reach1 $net]
-    set y [ybp $net]
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.1}]
-}
-
-# source and clock buses
-foreach net $src {
-    set y [ysrc $net]
+# source and clock buses of the switches
+# each spans only its own risers; a vssa line between the two input buses takes the coupling that would
+# otherwise count twice
+dict for {net y} $ysrc {
     set xs [dict get $srcx $net]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
     rect metal4 $x1 [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.1}]
     pin $net metal4 $x1 [expr {$y - 0.1}] [expr {$x1 + 0.6}] [expr {$y + 0.1}]
 }
+set yshield [expr {([dict get $ysrc VINP] + [dict get $ysrc VINN]) / 2.0}]
+rect metal4 $xleft [expr {$yshield - 0.1}] $xright [expr {$yshield + 0.1}]
+rect metal2 [expr {$xleft + 0.2}] [expr {$ybase - 0.95}] [expr {$xleft + 0.6}] [expr {$yshield + 0.2}]
+foreach layer {via2 via3} { via $layer [expr {$xleft + 0.4}] $yshield 0.2 0.2 }
+rect metal3 [expr {$xleft + 0.2}] [expr {$yshield - 0.2}] [expr {$xleft + 0.6}] [expr {$yshield + 0.2}]
 
-# vssa
+# switch tap strip
 set ytap [expr {$ybase - 0.75}]
-rect psubdiff [expr {$xc - 47.2}] [expr {$ytap - 0.25}] [expr {$xc + 47.2}] [expr {$ytap + 0.25}]
-rect psubdiffcont [expr {$xc - 47.0}] [expr {$ytap - 0.15}] [expr {$xc + 47.0}] [expr {$ytap + 0.15}]
-rect metal1 -3.2 [expr {$ytap - 0.2}] [expr {[xc1 21] + 0.3}] [expr {$ytap + 0.2}]
-foreach j {0 21} {
-    set x [xc1 $j]
-    rect metal5 [expr {$x - 0.25}] [expr {[yc1 3] + 1.5}] [expr {$x + 0.25}] [expr {$ytap + 0.15}]
-    foreach layer {via4 via3 via2 via1} { via $layer $x $ytap }
-    foreach layer {metal2 metal3 metal4} { via $layer $x $ytap 0.4 0.4 }
+rect psubdiff [expr {$xleft + 0.8}] [expr {$ytap - 0.25}] [expr {$xright - 0.8}] [expr {$ytap + 0.25}]
+rect psubdiffcont [expr {$xleft + 1.0}] [expr {$ytap - 0.15}] [expr {$xright - 1.0}] [expr {$ytap + 0.15}]
+rect metal1 $xleft [expr {$ytap - 0.2}] $xright [expr {$ytap + 0.2}]
+
+# cu2 array: units at 4.9 um in x and 3.8 um in y; rows 0 and 6 and the end columns are dummies on vssa.
+# each second-stage input has a column of four units with its p and n columns side by side,
+# and each end slice's ten load units take two columns beside the array's ends
+set p2x 4.9
+set p2y 3.8
+set y2 [expr {$ya - 45.4}]
+proc cx {c} { global p2x; return [expr {14.45 + $c * $p2x}] }
+proc cy {r} { global y2 p2y; return [expr {$y2 + $r * $p2y}] }
+set columns {}
+lappend columns [list 0 dummy]
+foreach c {1 2} { lappend columns [list $c load OP0] }
+foreach c {3 4} { lappend columns [list $c load ON0] }
+for {set k 1} {$k <= 15} {incr k} {
+    lappend columns [list [expr {3 + 2 * $k}] signal P $k] [list [expr {4 + 2 * $k}] signal N $k]
 }
-via via1 -3.0 $ytap
-via via1 -3.0 $ystrip
-via via2 -3.0 [ybus2 VSSA]
-rect metal2 -3.2 [expr {[ybus2 VSSA] - 0.15}] -2.8 [expr {$ytap + 0.2}]
-pin VSSA metal2 -3.2 60.0 -2.8 61.0
+foreach c {35 36} { lappend columns [list $c load OP4] }
+foreach c {37 38} { lappend columns [list $c load ON4] }
+lappend columns [list 39 dummy]
+
+foreach column $columns {
+    lassign $column c kind a b
+    set x [cx $c]
+    set rows {0 1 2 3 4 5 6}
+    if {$kind eq "load"} {set rows {0 1 2 3 4 5}}
+    foreach r $rows { device cap_cmim $x [cy $r] w 1.6 l 1.6 }
+
+    if {$kind eq "dummy"} {
+        rect metal5 [expr {$x - 1.4}] [cy 0] [expr {$x + 1.4}] [cy 6]
+        rect metal6 [expr {$x - 0.82}] [cy 0] [expr {$x + 0.82}] [cy 6]
+        continue
+    }
+    if {$kind eq "load"} {
+        # bottom plates on the vssa metal5 of rows 0 and 6, top plates up past row 6 to an island
+        rect metal5 [expr {$x - 1.4}] [cy 0] [expr {$x + 1.4}] [cy 6]
+        rect metal6 [expr {$x - 0.82}] [expr {[cy 1] - 0.82}] [expr {$x + 0.82}] [expr {[cy 6] + 2.6}]
+        set yi [expr {[cy 6] + 1.95}]
+        rect metal5 [expr {$x - 0.45}] [expr {$yi - 0.31}] [expr {$x + 0.75}] [expr {$yi + 0.31}]
+        via via5 $x $yi 0.62 0.62
+        via via4 [expr {$x + 0.55}] $yi 0.2 0.3
+        set yb [out_level $a]
+        rect metal4 [expr {$x + 0.45}] [expr {$yi - 0.15}] [expr {$x + 0.65}] [expr {$yb + 0.15}]
+        via via3 [expr {$x + 0.55}] $yb 0.2 0.2
+        dict lappend reach2 $a [expr {$x + 0.55}]
+        continue
+    }
+
+    # signal column: rows 1 to 4 active, row 5 a dummy joined to row 6
+    set side $a
+    set k $b
+    set s [expr {$k / 4}]
+    set lo O$side$s
+    set hi O$side[expr {$s + 1}]
+    switch [expr {$k % 4}] {
+        0 {set nets [list $lo $lo $lo $lo]}
+        1 {set nets [list $lo $hi $lo $lo]}
+        2 {set nets [list $lo $hi $hi $lo]}
+        3 {set nets [list $hi $hi $lo $hi]}
+    }
+    rect metal5 [expr {$x - 1.4}] [cy 5] [expr {$x + 1.4}] [cy 6]
+    rect metal6 [expr {$x - 0.82}] [cy 5] [expr {$x + 0.82}] [cy 6]
+    rect metal6 [expr {$x - 0.82}] [expr {[cy 1] - 0.82}] [expr {$x + 0.82}] [expr {[cy 4] + 0.82}]
+    pin S$side$k metal6 [expr {$x - 0.82}] [expr {[cy 2] - 0.5}] [expr {$x + 0.82}] [expr {[cy 3] + 0.5}]
+    foreach net [lsort -unique $nets] {
+        set xt2 [expr {$x + ($net eq $lo ? -1.2 : 1.2)}]
+        set first ""
+        foreach r {1 2 3 4} net_r $nets {
+            if {$net_r ne $net} continue
+            set yv [expr {[cy $r] + 1.15}]
+            via via4 $xt2 $yv 0.2 0.3
+            via metal4 $xt2 $yv 0.3 0.5
+            via via3 $xt2 $yv 0.2 0.3
+            via metal3 $xt2 $yv 0.3 0.5
+            via via2 $xt2 $yv 0.2 0.3
+            if {$first eq ""} {set first $r}
+        }
+        set yb [out_level $net]
+        rect metal2 [expr {$xt2 - 0.1}] [expr {[cy $first] + 1.0}] [expr {$xt2 + 0.1}] [expr {$yb + 0.15}]
+        via via2 $xt2 $yb 0.2 0.2
+        dict lappend reach2 $net $xt2
+    }
+}
+
+# dummy rows 0 and 6 on metal5 and topmetal1; row 6's topmetal1 stops short of the load columns' straps
+rect metal5 [expr {[cx 0] - 1.4}] [expr {[cy 0] - 1.4}] [expr {[cx 39] + 1.4}] [expr {[cy 0] + 1.4}]
+rect metal5 [expr {[cx 0] - 1.4}] [expr {[cy 6] - 1.4}] [expr {[cx 39] + 1.4}] [expr {[cy 6] + 1.4}]
+rect metal6 [expr {[cx 0] - 0.82}] [expr {[cy 0] - 0.82}] [expr {[cx 39] + 0.82}] [expr {[cy 0] + 0.82}]
+rect metal6 [expr {[cx 5] - 0.82}] [expr {[cy 6] - 0.82}] [expr {[cx 34] + 0.82}] [expr {[cy 6] + 0.82}]
+for {set c 5} {$c < 34} {incr c 2} {
+    set x [expr {[cx $c] + $p2x / 2}]
+    via via5 $x [cy 0] 0.62 0.62
+    via via5 $x [cy 6] 0.62 0.62
+    # dummies down to the vssa level above the array
+    via via4 $x [expr {[cy 6] + 1.0}] 0.2 0.3
+    rect metal4 [expr {$x - 0.15}] [expr {[cy 6] + 0.85}] [expr {$x + 0.15}] [expr {[dict get $level2 VSSA] + 0.15}]
+    via via3 $x [dict get $level2 VSSA] 0.3 0.2
+}
+foreach c {0 39} { via via5 [cx $c] [expr {[cy 3] + 1.9}] 0.62 0.62 }
+
+# output buses
+dict for {net xs} $reach2 {
+    set y [out_level $net]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.1}]
+}
+
+# vssa: cu2 level, amplifier line and switch tap strip joined by a metal2 spine at the left edge
+set yv2 [dict get $level2 VSSA]
+rect metal3 $xleft [expr {$yv2 - 0.15}] $xright [expr {$yv2 + 0.15}]
+rect metal2 [expr {$xleft + 0.2}] [expr {$yv2 - 0.2}] [expr {$xleft + 0.6}] [expr {$ytap + 0.2}]
+via via2 [expr {$xleft + 0.4}] $yv2
+via via1 [expr {$xleft + 0.4}] $yvss
+via via1 [expr {$xleft + 0.4}] $ytap
+pin VSSA metal2 [expr {$xleft + 0.2}] [expr {$ya - 1.0}] [expr {$xleft + 0.6}] $ya
 
 select top cell
 gds write $top.gds
