@@ -29,7 +29,7 @@ vrefp refp 0 0.5
 vrefn refn 0 0.1
 
 * front-end offset switches, 5 amplifiers
-xe1b_sw amp phi1e1b amp vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xe1b_sw amp phi1e1b amp vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cwire_e1b phi1e1b 0 20f
 
 * second-stage offset switches, 15 amplifiers

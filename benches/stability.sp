@@ -18,8 +18,8 @@ XBIAS vdda 0 0 vbn leoci_bias
 
 * front-end loop, slice 2 with its own switches open and the loop closed outside through equal pmos switches
 XFE vdda 0 vbn fgp fgn fop fon vdda leoci_fe_amp
-XFSWP fon 0 fxp vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XFSWN fop 0 fxn vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XFSWP fon 0 fxp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFSWN fop 0 fxn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 VFPROBEP fxp fgp dc 0 ac 0
 VFPROBEN fxn fgn dc 0 ac 0
 IFINJP 0 fxp dc 0 ac 0
@@ -134,15 +134,15 @@ XDCN4 dgn dbn cap_cmim w=2.4u l=2.4u
 XDSN dbn vdda vinn 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=10.8u pd=10.8u
 XDA vdda 0 vbn dgp dgn dop don 0 leoci_fe_amp
 
-* wiring of a drawn slice, from the extracted front end (about 20 ff on each input, 34 ff on each output)
-CWFGP fgp 0 20f
-CWFGN fgn 0 20f
-CWFOP fop 0 34f
-CWFON fon 0 34f
-CWDGP dgp 0 20f
-CWDGN dgn 0 20f
-CWDOP dop 0 34f
-CWDON don 0 34f
+* wiring of a drawn slice, from the extracted front end (about 9 ff on each input, 38 ff on each output)
+CWFGP fgp 0 9f
+CWFGN fgn 0 9f
+CWFOP fop 0 38f
+CWFON fon 0 38f
+CWDGP dgp 0 9f
+CWDGN dgn 0 9f
+CWDOP dop 0 38f
+CWDON don 0 38f
 
 * whole converter for the gains at the strobe instant, input 0.4 lsb above slice 2
 VDDD vddd 0 {vddd}

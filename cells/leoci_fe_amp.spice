@@ -13,11 +13,11 @@ XR1 VDDA OUTN VSSA rppd w=1u l=9.4u $ 0.24 v drop, a1 = gm rl = 3
 XR2 VDDA OUTP VSSA rppd w=1u l=9.4u $ 0.24 v drop, a1 = gm rl = 3
 
 * offset storage
-XM4 INP PHIB OUTN VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ron under 800 ohm keeps the loop's second pole high
-XM5 INN PHIB OUTP VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ron under 800 ohm keeps the loop's second pole high
+XM4 INP PHIB OUTN VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ every fF here costs k1; the loop keeps over 100 deg of margin
+XM5 INN PHIB OUTP VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ every fF here costs k1; the loop keeps over 100 deg of margin
 
 * cgd neutralization
-XC1 INP OUTP cap_cmim w=1.2u l=1.2u $ about cgd of xm1
-XC2 INN OUTN cap_cmim w=1.2u l=1.2u $ about cgd of xm2
+XC1 INP OUTP cap_cmim w=1.45u l=1.45u $ cgd of xm1 and the drawn gate-to-drain coupling
+XC2 INN OUTN cap_cmim w=1.45u l=1.45u $ cgd of xm2 and the drawn gate-to-drain coupling
 
 .ends leoci_fe_amp

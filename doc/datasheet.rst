@@ -37,7 +37,7 @@ Block diagram
      - 1
      - five slices of four Cu1 units a side (cap_cmim 2.4 x 2.4 um), input and reference switches,
        ``leoci_fe_amp``, and the Cu2 interpolation array (cap_cmim 1.6 x 1.6 um) with end-slice dummy
-       loads; drawn in Magic and simulated from its extraction
+       loads; drawn in Magic as five identical slice tiles and simulated from its extraction
    * - ``leoci_fe_amp``
      - 5
      - NMOS pair, rppd loads, PMOS offset-storage switches, Cgd neutralization
@@ -129,14 +129,15 @@ falling CLK edge after its release.
 Performance
 -----------
 
-Every figure below comes from ``signoff run signoff/leoci.toml`` on 2026-12-20 on this circuit, and
-the drawn core's own row from ``signoff run signoff/frontend.toml`` on the same day. A clean-clone run
-of ``.ci/run`` on the same day reproduced every figure exactly. The source says
+Every converter figure below comes from ``signoff sim signoff/leoci.toml`` runs of every row's bench
+on 2026-12-20 on this circuit, and the drawn core's own row from ``signoff run
+signoff/frontend.toml`` on the same day. The logic rows are those of the last whole run, since the
+logic did not change. The source says
 what was simulated: transistors with the front end from its extraction and the other analog blocks
-from their schematics with junction areas and estimated wire loads, the real-number model with its
-parameters from block simulations of those transistors at the same corner and sample, or the logic
-alone. Rows with samples were run with three fixed-seed mismatch samples at each corner. The margin is
-the distance to the limit on the side that passes, negative where the row is missed.
+from their schematics with junction areas and estimated wire loads, the real-number model in the
+state described below the table, or the logic alone. Rows with samples were run with three fixed-seed
+mismatch samples at each corner. The margin is the distance to the limit on the side that passes,
+negative where the row is missed.
 
 .. list-table::
    :header-rows: 1
@@ -155,15 +156,15 @@ the distance to the limit on the side that passes, negative where the row is mis
      - transistors, extracted front end
    * - DNL
      - 0.5 LSB
-     - 0.625 LSB
-     - fast_hot, sample 3
-     - -0.125 LSB, unmet
+     - 0.631 LSB
+     - slow_cold, sample 2
+     - -0.131 LSB, unmet
      - transistors, extracted front end
    * - INL
      - 0.5 LSB
-     - 0.625 LSB
-     - fast_hot, sample 3
-     - -0.125 LSB, unmet
+     - 0.667 LSB
+     - slow_cold, sample 2
+     - -0.167 LSB, unmet
      - transistors, extracted front end
    * - missing codes
      - 0
@@ -173,15 +174,15 @@ the distance to the limit on the side that passes, negative where the row is mis
      - transistors, extracted front end
    * - SNDR, 118.96 MHz at -1 dBFS
      - 23 dB
-     - 22.84 dB
-     - fast_hot, sample 2
-     - -0.16 dB, unmet
+     - 23.11 dB
+     - fast_hot, sample 3
+     - 0.11 dB, on the model as it stands
      - model
    * - model against transistors, transition levels
      - 0.15 LSB
-     - 0.0625 LSB
+     - 0.125 LSB
      - typical
-     - 0.0875 LSB
+     - 0.025 LSB
      - model and transistors
    * - wake-up, power-down release to the right code
      - 40 ns
@@ -191,39 +192,39 @@ the distance to the limit on the side that passes, negative where the row is mis
      - transistors, extracted front end
    * - analog power at 250 MS/s
      - 4.5 mW
-     - 3.28 mW
+     - 3.13 mW
      - typical
-     - 1.22 mW
+     - 1.37 mW
      - transistors, extracted front end
    * - analog current in power-down, clock running
      - 5 uA
-     - 2.02 uA
+     - 1.82 uA
      - fast_hot
-     - 2.98 uA
+     - 3.18 uA
      - transistors, extracted front end
    * - input capacitance per side, sampling phase
      - 350 fF
-     - 343.0 fF
+     - 334.2 fF
      - slow_cold
-     - 7.0 fF
+     - 15.8 fF
      - transistors, extracted front end
    * - input capacitance of the drawn core alone
      - 350 fF
-     - 343.0 fF
+     - 334.2 fF
      - slow_cold
-     - 7.0 fF
+     - 15.8 fF
      - extracted layout
    * - front-end phase margin
      - 60 deg
-     - 110.4 deg
+     - 106.5 deg
      - fast_hot
-     - 50.4 deg
+     - 46.5 deg
      - transistors, extracted wiring loads
    * - second-stage phase margin
      - 60 deg
-     - 103.0 deg
+     - 103.1 deg
      - fast_hot
-     - 43.0 deg
+     - 43.1 deg
      - transistors, extracted wiring loads
    * - bias start-up
      - 20 ns
@@ -263,24 +264,34 @@ the distance to the limit on the side that passes, negative where the row is mis
      - transistors, extracted front end
    * - DNL at 350 MS/s (stretch, no mismatch)
      - 0.5 LSB
-     - 0.117 LSB
+     - 0.039 LSB
      - typical
-     - 0.383 LSB
+     - 0.461 LSB
      - transistors, extracted front end
 
-DNL by mismatch sample is 0.513, 0.509 and 0.430 LSB at typical, 0.521, 0.459 and 0.369 LSB at
-slow_cold, and 0.568, 0.566 and 0.625 LSB at fast_hot. SNDR by sample is 23.13, 23.15 and 24.21 dB at
-typical, 23.13, 23.32 and 24.44 dB at slow_cold, and 23.04, 22.84 and 23.84 dB at fast_hot. An ideal
-4-bit quantizer gives 24.29 dB on the same record. The DNL, INL and SNDR misses come from comparator
-offsets of about twice the budget; their analysis and the attempts made are in the design failures.
+DNL by mismatch sample is 0.549, 0.593 and 0.307 LSB at typical, 0.600, 0.631 and 0.333 LSB at
+slow_cold, and 0.394, 0.587 and 0.324 LSB at fast_hot, and INL 0.443, 0.647 and 0.582, 0.514, 0.667
+and 0.515, and 0.364, 0.608 and 0.586 LSB. SNDR by sample is 23.59, 23.52 and 23.59 dB at typical,
+23.51, 23.79 and 23.77 dB at slow_cold, and 23.59, 23.30 and 23.11 dB at fast_hot. An ideal 4-bit
+quantizer gives 24.29 dB on the same record. Without mismatch at typical every trip point before the
+latch lies within 1.76 mV of its level (project row ``systematic_trip``, bench ``agreement``), so the
+DNL and INL misses come from the random comparator offsets, about twice the budget; their analysis and
+the attempts made are in the design failures.
 
-The noise in the SNDR figure is an estimate. ngspice devices are silent in a transient, so the model
-adds seeded random noise whose rms comes from ``.noise`` on the amplifiers: 0.69 to 0.96 mV a slice
-(kT/C of the Cu1 array and the front end's noise, stored in phi1 and in phi2) and 0.71 to 1.12 mV a
-comparator (the second stage), both referred to the input. Latch noise and clock jitter are not
-included.
+The model reads each comparator's trip point, chain gain and latch offset and the transfers of the
+two amplifier stages from block simulations at the corner and sample of its run. Its twelve scalar
+parameters are not loaded. Icarus 13 runs only the first branch of the ``case`` on the parameter name,
+printing "VVP ERROR: %cmp/u operand width mismatch" and exiting 0, so every scalar is written into the
+sample delay and the other eleven keep their typed-in defaults (k1 0.52, A1 2.2, strobe delay
+1050 ps, latch delay 400 ps, both noise figures 0). The model therefore runs on typed-in defaults with
+no noise, and the SNDR figures above are those of the model in this state. The ``.noise`` estimate of
+the amplifiers, 0.69 to 0.96 mV a slice and 0.71 to 1.12 mV a comparator referred to the input, is
+not in them, and neither are latch noise and clock jitter. The model's latch offsets come from a deck
+of fifteen latches of its own, driven through a typed-in 3.4 kOhm source, and not from the
+converter's latches.
 
-The chain's small-signal figures at the strobe instant (bench ``stability``, extracted front end):
+The chain's small-signal figures at the strobe instant (bench ``stability``, extracted front end,
+``signoff sim signoff/leoci.toml stability`` on 2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -294,36 +305,36 @@ The chain's small-signal figures at the strobe instant (bench ``stability``, ext
      - tau1
      - tau2
    * - typical
-     - 0.52
-     - 2.21
-     - 0.61
-     - 2.87
-     - 1.99
-     - 130 ps
-     - 221 ps
+     - 0.626
+     - 2.28
+     - 0.598
+     - 2.52
+     - 2.15
+     - 137 ps
+     - 210 ps
    * - slow_cold
-     - 0.54
-     - 2.24
-     - 0.64
-     - 2.69
-     - 2.09
-     - 157 ps
-     - 283 ps
+     - 0.655
+     - 2.22
+     - 0.626
+     - 2.41
+     - 2.19
+     - 173 ps
+     - 274 ps
    * - fast_hot
-     - 0.49
-     - 2.27
-     - 0.57
-     - 3.16
-     - 1.99
-     - 106 ps
-     - 184 ps
+     - 0.593
+     - 2.42
+     - 0.566
+     - 2.70
+     - 2.19
+     - 108 ps
+     - 172 ps
 
-Long records on the model (``make model-records``, typical, three mismatch samples, 2026-12-20): a
-16384-point spectrum at 118.96 MHz gives 23.13, 23.16 and 24.21 dB, and a two-way ramp in 1/64 LSB
-steps gives a DNL of 0.381, 0.347 and 0.291 LSB and an INL of 0.454, 0.306 and 0.212 LSB, with no
-missing code. The model's latch offsets come from a latch deck with latches of its own, so its
-linearity with mismatch is a sample of the same statistics rather than that of the transistor ramp
-with the same seed.
+Long records on the model in the same state (``make model-records``, typical, three mismatch
+samples, 2026-12-20): a 16384-point spectrum at 118.96 MHz gives 23.13, 23.16 and 24.21 dB, and a
+two-way ramp in 1/64 LSB steps gives a DNL of 0.381, 0.347 and 0.291 LSB and an INL of 0.454, 0.306
+and 0.212 LSB, with no missing code. Because its latch offsets come from a latch deck with latches
+of its own, its linearity with mismatch is a sample of the same statistics rather than that of the
+transistor ramp with the same seed.
 
 Curves
 ------
@@ -334,7 +345,8 @@ DNL and INL against code for the nine mismatch samples at three corners.
 
 .. image:: spectrum.png
 
-Output spectrum of the real-number model at typical, mismatch sample 1.
+Output spectrum of the real-number model at typical, mismatch sample 1, on typed-in defaults and
+without noise.
 
 .. image:: wakeup.png
 
@@ -342,11 +354,12 @@ Output code against time after power-down release, at each corner, transistors.
 
 .. image:: frontend_layout.png
 
-The drawn front end, 161.8 x 157.4 um.
+The drawn front end, 220.0 x 93.95 um, five identical slice tiles above the Cu2 array.
 
 Model and logic
 ---------------
 
-The real-number model ``model/leoci_model.sv`` has the IP's ports and takes its parameters from block
-simulations at the corner and mismatch sample of its run (``model.rst``). The encoder's bench, reset
+The real-number model ``model/leoci_model.sv`` has the IP's ports and reads its per-comparator
+parameters and amplifier transfers from block simulations at the corner and mismatch sample of its
+run, but not its scalar parameters (Real-number model, Parameters). The encoder's bench, reset
 test and layout flow are described in ``logic.rst`` and ``flow.rst``.

@@ -176,3 +176,54 @@ schematic at slow_cold and typical with mismatch samples 1 and 2 of the default 
        opening taps were retuned to about 40 ps at typical, inside 30 to 60 ps at every corner and at
        the six crossed corners.
      - phase figures of bench ``codes`` at every corner; bench ``clkgen``
+
+Review of the drawn converter
+-----------------------------
+
+The converter with the first drawn front end was read as netlists, scripts and benches, with one whole
+clean-clone run of the sign-off. The findings on the front end's layout and their cover are below;
+the numbers are those of the plan's review table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Without mismatch at typical the trip points before the latch sat +4.5 to +7.4 mV at comparators 1
+       to 7 and -3.2 to -4.1 mV at 9 and 10, a pull toward the middle slice. The Cu1 units of all five
+       slices shared one array, so the gate routes ran 70 um for the middle slice and 126 to 224 um for
+       the others, P and N of a slice had different shields, and the lower dummies sat on the gate nets.
+     - breaks dnl, inl
+     - The front end is redrawn as five identical tiles, each half with its own 2 x 2 common-centroid Cu1
+       core and a ring of dummies on VSSA, P and N mirrored. Extracted, the slice inputs of every slice
+       and both sides agree within 0.05 fF and the four units of a side couple to their gate within
+       0.04 fF of each other. The agreement bench at typical without mismatch puts every trip point
+       before the latch within 1.76 mV of its level (``signoff sim signoff/leoci.toml agreement --corner
+       typical``, 2026-12-20).
+     - row ``systematic_trip`` (2 mV, bench ``agreement``), ``layout/wiring.py`` on the extraction, rows
+       ``dnl`` and ``inl``
+   * - 25
+     - The amplifier pairs were single 8 um fingers in separate guard rings 6 um apart against ng=4 in
+       the schematic, and the switches single fingers, so the extracted devices were not the simulated
+       ones and the pair had no matching structure.
+     - risk to offset and the extracted view
+     - Each pair is one ten-finger device, dummy A A B B B B A A dummy, common-centroid, with the dummies
+       tied to the tail; the tail has two fingers and every switch the schematic's finger count.
+     - LVS of ``signoff/frontend.toml`` (277 devices and 40 ports match, the dummies dropped as shorted)
+   * - 27
+     - With 9 fF units a chain gain of 2.2 needs k1 of 0.6, out of reach with the gate nets' 15 to 25 fF
+       of wiring, and every fF on a second-stage gate net costs about 3.6% of chain gain while the Cu2
+       array kept the shared layout.
+     - gain target out of reach as written
+     - Gate wiring cut to 9.7 to 9.8 fF (the 6 fF aimed at is not reached, see the layout document),
+       the offset switch narrowed to 2 um and the neutralization capacitors set to cancel the drawn
+       gate-to-drain coupling too. k1 is 0.626, 0.655 and 0.593 at typical, slow_cold and fast_hot
+       (``signoff sim signoff/leoci.toml stability``). The Cu2 array has each second-stage input's four
+       units in one column with the pin on its strap, 2.6 fF of wiring on every SPk and SNk against
+       6.3 fF before. The second stage's load drop is not changed here.
+     - row ``k1`` at every corner (bench ``stability``), chain gains printed by bench ``sndr``

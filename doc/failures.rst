@@ -229,6 +229,9 @@ The attempts so far:
    * - second stage with a shared common-mode resistor and 1.3 times longer loads
      - 0.625 LSB (fast_hot, sample 3)
      - ``signoff run signoff/leoci.toml``, 2026-12-20, before the clean-clone run
+   * - front end redrawn as five identical tiles, offset switch 2 um, neutralization 1.45 um
+     - 0.631 LSB (slow_cold, sample 2), INL 0.667 LSB
+     - ``signoff sim signoff/leoci.toml ramp --samples 3``, 2026-12-20
 
 A ramp window from -170 to -30 mV at 1/16 LSB a conversion on the extracted front end at typical
 without mismatch (a scratch deck through ``signoff sim``) put T5, T6 and T7 at -145, -92 and -42 mV,
@@ -253,6 +256,107 @@ brought the largest DNL from 1.172 to 0.625 LSB. What remains is the latch offse
 the second stage's residual, and the middle slice's gain. The longer loads raise the second stage's
 time constant to 283 ps at slow_cold (bench ``stability``), over the 250 ps of the plan, and the gain
 at the strobe still rose.
+
+The tiled front end removed the pull toward the middle slice: without mismatch at typical every trip
+point before the latch lies within 1.76 mV of its level (bench ``agreement``) and the transistor ramp
+gives DNL 0.083 LSB. With mismatch the largest DNL stays at 0.63 LSB, because the random terms are
+unchanged: in the model bench's block runs the trip points before the latch spread 2.8 to 4.9 mV and
+the latch offsets 4.6 to 11.6 mV one sigma, and the chain gains in place are 1.49 to 2.33. Halving the
+latch offset in place is the next change.
+
+Front end pulled toward the middle slice
+----------------------------------------
+
+In the clean-clone sign-off run of commit 740b18f (2026-12-20), the transistor ramp of bench
+``agreement`` at typical without mismatch (front end extracted, other blocks from their schematics)
+placed the fifteen transition levels as below. DNL and INL were both 0.117 LSB. In the same run the
+trip points before the latch lay +4.5 to +7.4 mV from their ideal levels for comparators 1 to 7 and
+-3.2 to -4.1 mV for comparators 9 and 10.
+
+==============  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+Transition      T1    T2    T3    T4    T5    T6    T7    T8    T9    T10   T11   T12   T13   T14   T15
+==============  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+From ideal, mV  +4.7  +7.8  +7.8  +4.7  +4.7  +7.8  +7.8  +1.6  -1.6  -1.6  +1.6  +1.6  -1.6  -4.7  -1.6
+==============  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+
+The Cu1 units of all five slices shared one common-centroid array with nested top-plate buses, so
+the gate routes were 70 um long for the middle slice and 126 to 224 um for the others. The gate nets
+carried 15 to 25 fF of wiring, which pulled k1 from 0.64 on the schematic to 0.51. The middle slice
+kept the most gain (about 9% more than the others, estimated from the wiring) and drew the
+interpolated levels on both sides toward its own. The two sides of a slice were not alike either.
+GP2 ran 2 um from a shield fence and GN2 beside none (18.0 against 15.1 fF of wiring), and the
+lower Cu1 dummies were shorted to the gate nets. The amplifier pairs were drawn as single 8 um
+fingers in separate guard rings, where the schematic has four fingers (ng=4).
+
+Fix: the front end is redrawn as five identical slice tiles. Each tile holds its own four Cu1 units
+a side in a local common-centroid array beside its amplifier, with the P and N halves drawn as
+mirror images and the dummies on VSSA. The pairs are interdigitated with dummy fingers, and the Cu2
+array is drawn compact. The figures of the redrawn core are in the front-end layout document,
+Results.
+
+Gate contacts of the pair 0.08 um apart
+---------------------------------------
+
+The input pair of each tile is one ten-finger ``sg13_lv_nmos`` with separate gates. The generator
+draws a top and a bottom gate contact on every finger, and at the 0.51 um finger pitch the contacts
+of neighbouring fingers stand 0.08 um apart on Metal1, against the 0.18 um of M1.b. In the
+interdigitated pair four of these neighbouring pairs belong to two different nets.
+
+Fix: every finger keeps one contact, the A fingers their top ones and the B and dummy fingers their
+bottom ones, and neighbouring contacts of one net are merged on Metal1 and Metal2.
+
+Dummy fingers of the pair kept in LVS
+-------------------------------------
+
+With their gates on VSSA, the two dummy fingers of each pair stayed in the extracted netlist, and
+LVS found five gates on VSSA that the schematic does not have.
+
+Fix: each dummy's gate is tied to its own source and drain, which both lie on the tail, so that the
+dummies drop out of the netlist.
+
+Input capacitance over the limit on the first tiled core
+--------------------------------------------------------
+
+On the first tiled core the converter's ``input_cap`` bench gave 380 fF per side at slow_cold, and
+the drawn core alone gave 367.5 fF (bench ``frontend_cin``), both extracted, against 350 fF. Three
+parts of the drawing loaded the inputs. The source buses on Metal4 ran the full width of the row
+1.2 um apart, which put VINP beside PHI1 over 200 um with 12.8 fF between them. Each Cu1 unit had
+its own input and reference switch (40 switches a side), and their risers ran 0.4 um beside the next
+clock riser. The dummy units stood 0.6 um from the core plates, which added about 0.5 fF a unit and
+10 fF in all at slow_cold.
+
+Fix: each bottom-plate net has one reference and one input switch with the schematic's fingers, the
+source and clock buses span only their own risers, VINP and VINN run 3 um apart with a VSSA line
+between them, each input switch is followed by a wider gap, and the dummy ring stands 2 um clear of
+the core. The drawn core then gave 332.8 fF at slow_cold (``signoff run signoff/frontend.toml``,
+2026-12-20, extracted).
+
+Slice-input wiring on the first tiled core
+------------------------------------------
+
+The first tiled core put 10.8 fF of wiring on each slice input (extracted layout), and the
+converter's ``stability`` bench gave k1 = 0.586 at typical. Three parts of the drawing carried most
+of the excess. The gate left the array on TopMetal2 to a TopMetal1 landing column (about 1.5 fF).
+The dummy ring had TopMetal1 on both of its edges (1.65 fF). The offset switch had a guard ring
+and contact rows over its full finger (1.2 fF to the inverting output and 0.67 fF to VDDA), and the
+coupling to the inverting output counts 1 + A1 times at the gate.
+
+Fix: the gate leaves through the middle of the array on Metal4, the ring has TopMetal1 on its outer
+edge only, and the offset switch has no ring and contact rows over half its finger. The wiring fell
+to 9.2 fF, and to 8.7 fF with the narrower offset switch of the next entry (``layout/wiring.py`` on
+the netlist extracted by ``signoff run signoff/frontend.toml``, 2026-12-20).
+
+k1 below its row at fast_hot
+----------------------------
+
+With the changes above, the converter's ``stability`` bench on the extracted core gave k1 = 0.560 at
+fast_hot, and then 0.580, against the 0.59 of the k1 row. The MIM units of the fast corner are
+smaller, so the gate's device and wiring load takes a larger share of the divider there.
+
+Fix: the offset switch was narrowed from 4 um to 2 um, because its junction sits on the gate, and
+the offset loop kept over 100 degrees of phase margin (bench ``stability``). The neutralization
+capacitors grew from 1.2 um to 1.45 um, so that they also cancel the drawn coupling from each gate
+to its inverting output. For k1 with these changes, see the datasheet.
 
 Accuracy of the ramp settings
 -----------------------------
@@ -327,8 +431,10 @@ An ideal 4-bit quantizer gives 24.29 dB on this record, so the errors share only
 circuit the block simulations behind each sample put the comparators' trip points before the latch at
 4.5 to 6.8 mV one sigma from their ideal levels, and the latch offsets of 4.6 to 11.6 mV one sigma,
 divided by a chain gain of 1.5 to 2.3 at the strobe, add 3 to 6 mV. Each of these is about twice the
-offset budget of the plan. The noise estimate adds 0.7 to 1.1 mV rms a slice and as much a
-comparator, which costs about 0.2 dB.
+offset budget of the plan. The model does not load its scalar parameters (Real-number model,
+Parameters), so it runs on their typed-in defaults and adds no noise. Every figure below comes from
+the model in this state, without the 0.7 to 1.1 mV rms a slice and as much a comparator of the
+``.noise`` estimate.
 
 .. list-table::
    :header-rows: 1
@@ -345,3 +451,136 @@ comparator, which costs about 0.2 dB.
    * - loads 1.3 times longer (A2 from about 2.1 to 2.7), common-mode resistor 1.3 kOhm
      - 23.13, 23.15, 24.21; 23.13, 23.32, 24.44; 23.04, 22.84, 23.84 dB
      - ``signoff run signoff/leoci.toml``, 2026-12-20, before the clean-clone run
+   * - front end redrawn as five identical tiles
+     - 23.59, 23.52, 23.59; 23.51, 23.79, 23.77; 23.59, 23.30, 23.11 dB
+     - ``signoff sim signoff/leoci.toml sndr --samples 3``, 2026-12-20
+
+With the tiled front end every sample reaches 23 dB, the worst by 0.11 dB, but on the model in the
+state described above, without noise and with the latch offsets of another deck. The row is therefore
+met in the sign-off while the model is not yet what the datasheet needs.
+
+Layout of the first drawn front end
+-----------------------------------
+
+The first drawn core, one shared Cu1 array for all five slices, met DRC, LVS and its input
+capacitance row after the fixes below, and was later redrawn as tiles (front end pulled toward the
+middle slice, above).
+
+Input capacitance over the limit on the first extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extracted core gave 402 fF per side at typical. The P and N bottom-plate buses and the
+input buses ran at minimum pitch, and because the inputs are driven in antiphase every coupling
+between the two sides counted twice. The input buses spanned the whole switch row at 0.4 um gaps,
+the switches sat far from their buses, and each switch's tap ring and long drain drop added to its
+bottom plate.
+
+Fix: the two sides are kept apart in the bottom-plate buses, between opposite Cu1 columns and in the
+input buses, which now share one low track with the P half on the left. The switches sit in the
+free slots of their own side nearest their buses, bottom-aligned on one tap strip without rings.
+The bottom-plate tracks and buses narrowed to 0.2 um where they cross, and the top plates are
+joined on TopMetal2, whose fringe onto the bottom plates is weaker. The figure fell to 319 fF at
+typical.
+
+Slice inputs coupled across the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first extraction the slice inputs carried 22 to 48 fF of wiring, and the inputs of slices 0
+and 4 coupled by 13.7 fF. The group order put distant slices side by side, the top-plate buses and
+straps ran on TopMetal1, and the gate feeds ran 1 um apart.
+
+Fix: the groups were reordered as in the table above, the top-plate buses and the straps below the
+array moved to Metal5, and the gate feeds were spread to 3.4 um and 2 um. The slice inputs then
+carried 18 to 30 fF, and no two slices more than two steps apart coupled by more than 0.25 fF.
+
+Implant errors at the gates of generated devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a guard ring and no lower gate contact, the MOS generator brings the ring's implant within
+0.30 um of the gate (pSD.i at the PMOS, pSD.j at the NMOS).
+
+Fix: both gate contacts are kept, and the unused lower one is widened to the minimum Metal2 area.
+
+Metal2 spacing in the 0.5 um switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a 0.5 um finger the generator's drain and source vias reach within 0.12 um of the gate contact
+(M2.b).
+
+Fix: every switch is drawn without the generator's drain and source vias and gets its own via at
+mid-finger, 0.22 um from the gate contact.
+
+Neutralization capacitors without a contact
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The capacitor generator leaves out the Vmim of a 1.2 um cap_cmim, so the top plate of the
+neutralization capacitors was open.
+
+Fix: the script paints the contact layer over the whole 1.2 um plate of that cell, which gives one
+Vmim.
+
+Floating dummy columns
+~~~~~~~~~~~~~~~~~~~~~~
+
+With the side dummy columns of Cu1 left floating, the operating point of the input-capacitance
+bench was reached only by ngspice's transient fallback.
+
+Fix: the side columns are tied to the switch tap strip.
+
+Slice inputs and outputs far above the wire-load estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core that first passed sign-off put 17.7 to 30.1 fF of wiring on the slice inputs (3 fF
+estimated) and 43.2 to 51.5 fF on the slice outputs (8 fF estimated). Neighbouring outputs of one side
+coupled by 8.5 to 11.4 fF, ``ON0`` and ``OP4`` by 7.8 fF, and neighbouring input groups by 5.7 to
+7.3 fF. Most of the output coupling was inside the Cu2 array, where the two Metal4 tracks of a
+column ran 1.1 um apart under each other's plates and the plates stood 0.5 um apart. The output
+buses sat on one level each, so the N-side tracks climbed past all five P buses, and the end-slice
+loads of slices 0 and 4 stood side by side at both edges. On the input side the TopMetal2 straps of
+neighbouring columns ran beside each other over all four rows, and the gate feeds took long detours
+to a common crossing point.
+
+Fix: the Cu2 pitch went to 3.8 um, the tracks to Metal2 with alternating sides, the buses to the
+levels above, and the loads beside their own slices. The Cu1 upper dummies went to VSSA, which
+shortens the straps, the columns went to 5.0 um, the top-plate buses were narrowed and packed
+closer, and the gate drops fall straight onto their gates.
+
+Errors in the first rerouted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stacked via at the end of a top-plate bus left a 0.3 um square of Metal4 (M4.d), a jog that
+ended on its own gate left a square of Metal3 (M3.d), and the ``OP0`` drop landed 0.25 um from a
+Metal2 track of its own net (M2.b, V2.b).
+
+Fix: the Metal4 pad is 0.5 um long, a drop that lands on its gate skips the lower jog, and the Cu2
+origin moved to 5.6 um.
+
+Wider amplifier tracks
+~~~~~~~~~~~~~~~~~~~~~~
+
+Spreading the amplifier's local Metal3 tracks from 0.6 um to 0.8 um pitch, to cut the 2.4 to 3.4 fF
+between each output and the tail, split an output net in LVS next to a PMOS offset switch. The
+0.6 um pitch was kept.
+
+Slice inputs coupled to other slices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the converter's stability bench on the extracted core, the front-end gain from the input to the
+slice-2 gates (k1) was 0.31 against 0.66 on the schematic. Neighbouring groups of two slices coupled
+their top plates by 2.8 to 4.6 fF, one side to the same side, through the TopMetal2 straps 3 um
+apart, the lower dummy plates 1.4 um apart and the nested buses. In phi2 each of these couplings put
+a share of another slice's differential swing on one gate only. Each slice input also coupled 0.3
+to 0.5 fF more to its own inverting output than to its non-inverting one, which the amplifier gain
+multiplies.
+
+Fix: the slice gaps went to 8.0 um with a VSSA fence on TopMetal2 and TopMetal1, continued on
+Metal5 between the straps and the buses, and a TopMetal1 shield went between neighbouring
+amplifiers. The buses and straps narrowed to 0.2 um and the output risers of the neutralization
+capacitors were lengthened. No slice input couples to a net of another slice by more than 0.07 fF.
+
+Shield tie without enclosure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fence ended its TopMetal1 pad 0.29 um past the lower TopVia1 (TV1.d, 0.42 um).
+
+Fix: the TopMetal1 strip reaches 0.49 um past the via.

@@ -1,115 +1,212 @@
 Front-end layout
 ================
 
-The drawn core is ``leoci_frontend``: the five front-end slices with their input and reference
-switches, the two common-centroid capacitor arrays and the five ``leoci_fe_amp`` amplifiers. It is
-drawn by one Magic script from the kit's device generators (``sg13_lv_nmos``, ``sg13_lv_pmos``,
-``cap_cmim`` and ``rppd``), with every wire an explicit straight track. The cell measures
-161.8 um by 157.4 um (25451 um²). Its schematic is the one the converter simulates, without the
-estimated wire loads, which the extraction now replaces.
+The drawn core ``leoci_frontend`` holds the five front-end slices of the converter: their Cu1
+capacitors with the input and reference switches, the five ``leoci_fe_amp`` amplifiers with their
+neutralization capacitors, and the Cu2 interpolation array that drives the thirty second-stage
+inputs. Its schematic is ``cells/leoci_frontend.spice``. One Magic script,
+``layout/leoci_frontend.tcl``, draws the cell from the kit's device generators (``sg13_lv_nmos``,
+``sg13_lv_pmos``, ``cap_cmim`` and ``rppd``), and every wire is an explicit rectangle. The five
+slices are identical tiles at 44 um pitch above one shared Cu2 array. The cell measures 220.0 um by
+93.95 um (20669 um²), and the substrate is tied to VSSA only.
 
 .. image:: frontend_layout.png
-   :width: 60%
+   :width: 90%
 
-The picture is drawn from the GDS that ``make layout`` writes, the one checked in the run under
-Results.
+Positions below are the script's coordinates in um. Tile s (0 to 4) has its middle at
+x = 22 + 44 s, the input pairs are centred at y = 50, and the cell outline runs from y = 3.2 to
+97.15.
 
 Floorplan
 ---------
 
 From the bottom edge upward the cell contains:
 
-1. the Cu2 array, whose top-plate straps end at the bottom edge as the ports ``SP1`` to ``SP15``
-   and ``SN1`` to ``SN15``;
-2. the slice-output buses (``OP0`` to ``ON4`` and ``VSSA``) on Metal3, in eight levels described
-   below;
-3. the amplifier row, five amplifiers at 23 um pitch, each ordered R1, M4, M1, M3, M2, M5, R2 with
-   its neutralization capacitors above the PMOS offset switches, and a TopMetal1 shield on VSSA
-   between neighbouring amplifiers;
-4. the top-plate buses, nested on Metal5 so that no strap crosses another group's bus, with a VSSA
-   shield between the buses of neighbouring slices and the gate drops on Metal4;
-5. the Cu1 array, whose top plates are joined on TopMetal2;
-6. the bottom-plate buses on Metal3, the N side below the P side with a 3.6 um gap between them;
-7. the 32 switches, single-finger NMOS standing on one substrate tap strip;
-8. the input, clock and reference buses on Metal4.
+1. the Cu2 array, seven rows from y = 4.6 to 27.4, whose column straps carry the ports ``SP1`` to
+   ``SP15`` and ``SN1`` to ``SN15``;
+2. the VSSA level and the four slice-output levels on Metal3, y = 30 to 34;
+3. a VSSA line on Metal1 and the VDDA, PHI1E1B and VBN buses on Metal3, y = 35.4 to 39.8;
+4. the five amplifiers, one in the middle of each tile;
+5. the gate routes and the neutralization capacitors, y = 55 to 60;
+6. the Cu1 arrays, one for each half tile, centred at y = 71.6;
+7. the bottom-plate buses on Metal3, the switch tap strip and the switches, y = 80.6 to about 87;
+8. the input, clock and reference buses on Metal4, y = 87.6 to 97.
 
-A VSSA spine on Metal2 left of the amplifier row joins the switch tap strip, the amplifier tap strip
-and the Cu2 ground bus. The Cu1 array reaches 9.3 um further left than the spine. The substrate is
-tied to VSSA only.
+Every tile is mirror-symmetric about its middle. The P half, which holds the P-side Cu1 group, its
+switches and the pair device with gate ``GPs``, lies on the left, and the N half on the right. The
+script draws a half once in d, the distance from the tile's middle, and mirrors it by a sign. Only
+the heights of the two capacitor crossings and the widths of the reference switches, which depend on
+the reference, break the symmetry. The five tiles differ only in which Cu1 units belong to which
+bottom-plate net and in the switches that follow from it.
 
-In each amplifier the Metal4 riser from an output to its neutralization capacitor runs up beside the
-riser of the gate it neutralizes, and on the N side also 1.8 um down past the ``outp`` track. This
-adds as much coupling from each gate to its own non-inverting output as the offset switch and the
-pair's drain wiring add to the inverting one, so that the wiring does not upset the neutralization.
+Amplifier
+---------
+
+=======================  ============  ==============================================  ======  ======
+Device                   Generator     Size                                            d (um)  y (um)
+=======================  ============  ==============================================  ======  ======
+input pair (M1, M2)      sg13_lv_nmos  ten fingers of 2 um, L 0.13 um, guard ring      0       50.0
+tail (M3)                sg13_lv_nmos  two fingers of 4.75 um, L 0.26 um, guard ring   0       42.4
+offset switch (M4, M5)   sg13_lv_pmos  one finger of 2 um, L 0.13 um, no ring          4.3     49.0
+load (R1, R2)            rppd          1 um by 9.4 um, guard ring                      7.6     42.47
+neutralization (C1, C2)  cap_cmim      1.45 um by 1.45 um                              11.0    59.0
+=======================  ============  ==============================================  ======  ======
+
+The input pair is turned a quarter turn, so its fingers run across the tile at 0.51 um pitch. From
+the bottom they are ordered dummy, A, A, B, B, B, B, A, A, dummy. The A fingers form M1 (gate
+``GPs``, drain ``ONs``) and the B fingers M2 (gate ``GNs``, drain ``OPs``), four of 2 um each as in
+the schematic, with a common centroid at the pair's centre. The generator draws a gate contact at
+both ends of every finger, and neighbouring contacts of two nets would stand 0.08 um apart. The A
+fingers therefore keep only their contacts on the P side and the B and dummy fingers only theirs on
+the N side, and neighbouring contacts of one net are merged on Metal1 and Metal2. The gates of the
+two dummies are tied to their own source and drain, which both lie on the tail, so that the dummies
+drop out of the extracted netlist. A Metal3 strap along the tile's middle joins the pair's source
+regions to the tail's drain. The tail's gates sit on VBN and its sources on its ring.
+
+In each half the gate strap runs on Metal3 over the pair's gate contacts, 1.12 um to 1.32 um from
+the middle, and rises to y = 55.1. The drain strap runs one layer higher, on Metal4, to keep the two
+apart, over the drain regions 0.45 um to 0.75 um from the middle. It drops to the half's output
+track, a Metal3 line at y = 47.45 that reaches out to the load. The offset switch has no guard ring,
+whose metal would couple the gate to VDDA. Its inner contact row goes to the gate strap, its outer
+row to the output track, and a separate n-tap beyond the outer row ties its well to VDDA. Its
+contact rows cover half the finger, because the coupling between them counts 1 + A1 times at the
+gate, and the switch has resistance to spare. Its gate goes down on Metal2 to PHI1E1B. The load's
+upper contact lands on the output track and its lower contact on VDDA, and the pair, tail and load
+rings are tied to the VSSA line on Metal1.
+
+Each output leaves the half on a Metal4 drop 2.6 um from the middle. It runs from the output's
+Metal3 level below the amplifiers up to the crossing of the other half's neutralization capacitor.
+
+Gate route and neutralization
+-----------------------------
+
+The gate strap turns outward on Metal3 at y = 55 and runs to the middle of its half's Cu1 array,
+11 um from the tile's middle. From there a Metal4 riser climbs to the array's centre at y = 71.6,
+passing between the two lower units of the core. A stub of the gate net continues on Metal4 between
+the two upper units and under the dummy ring, so that all four units couple to the gate alike
+(within 0.04 fF). Without it the lower units coupled 0.15 fF more than the upper ones, which put the
+trip points before the latch up to 2.44 mV from their levels (bench ``agreement``, typical, without
+mismatch).
+
+The neutralization capacitor stands on this riser at y = 59, its top plate reaching the gate through
+a Metal5 island at y = 56.8. Its bottom plate crosses the tile's middle on Metal5 to the other
+half's output drop, which puts ``GPs`` on ``OPs`` and ``GNs`` on ``ONs`` as in the schematic. The P
+half's crossing runs at y = 59.8 and the N half's at y = 58.2, clear of each other.
+
+The capacitor generator leaves a ``cap_cmim`` smaller than 1.6 um without its Vmim. The script
+paints the contact layer over the whole plate of that cell, which gives one Vmim.
 
 Cu1 array
 ---------
 
-The 40 Cu1 units (``cap_cmim`` 2.4 um by 2.4 um) form two active rows of 20 columns. Each group of
-four units (one side of one slice) holds two columns placed symmetrically about the array's middle,
-so that every group shares the same centroid. A row of shorted dummy units runs below and above the
-active rows, and a column of dummy units tied to VSSA closes each side. The lower dummy of each
-column is shorted on the column's own top-plate net and carries its exit tab. The upper dummies are
-shorted on VSSA and tied to the side columns by a Metal5 line, so the TopMetal2 strap that joins a
-column's top plates covers the lower dummy and the two active units only.
+Each half has its own Cu1 array centred 11 um from the tile's middle at y = 71.6. Its four units
+(``cap_cmim`` 2.4 um by 2.4 um) form a 2 x 2 core at 5.2 um pitch, which leaves room for the gate's
+exit in the middle. The units are taken in the order inner lower, outer upper, outer lower, inner
+upper, and in slice s the first s of them belong to the A net and the others to the B net.
 
-=======  =========  =========  =========
-Columns  Top plate  Upper row  Lower row
-=======  =========  =========  =========
-1, 20    GP0        BP0B       BP0B
-2, 19    GN0        BN0B       BN0B
-3        GN1        BN1B       BN1A
-18       GN1        BN1B       BN1B
-4        GP1        BP1B       BP1A
-17       GP1        BP1B       BP1B
-5        GP3        BP3A       BP3A
-16       GP3        BP3A       BP3B
-6        GN3        BN3A       BN3A
-15       GN3        BN3A       BN3B
-7, 14    GN4        BN4A       BN4A
-8, 13    GP4        BP4A       BP4A
-9        GP2        BP2B       BP2A
-12       GP2        BP2A       BP2B
-10       GN2        BN2B       BN2A
-11       GN2        BN2A       BN2B
-=======  =========  =========  =========
+=====  ======================================  ======================================
+Slice  A net (``BPsA``, ``BNsA``)              B net (``BPsB``, ``BNsB``)
+=====  ======================================  ======================================
+0      none                                    all four
+1      inner lower                             outer upper, outer lower, inner upper
+2      inner lower, outer upper                outer lower, inner upper
+3      inner lower, outer upper, outer lower   inner upper
+4      all four                                none
+=====  ======================================  ======================================
 
-The two sides of each slice stand next to each other, and neighbouring groups of one side are at
-most two slices apart. The middle slice is innermost, because both of its bottom-plate nets span the
-whole group. Columns are 5.0 um apart, 6.2 um where a P group meets an N group or a side column, and
-8.0 um where the groups of two slices meet. The 6.2 um gap is needed because the inputs are driven
-in antiphase and a coupling between the two sides counts twice in the input capacitance. The dummy
-rows stand 2.6 um off the active rows.
+In phi2 the A net is switched to VREFP on the P side and to VREFN on the N side, and the B net to
+the other reference.
 
-The top plates are the highest-impedance nodes of the converter, and in phi2 the gates of another
-slice swing by up to k1 times 400 mV. A gate that couples to one gate of another slice and not
-equally to its partner therefore takes a differential error that depends on the input, which the
-offset storage cannot remove. Each of the eight gaps between two slices' columns holds a VSSA
-fence, a TopMetal2 strip 2.0 um wide (at the 2.0 um minimum spacing from both straps) over a
-TopMetal1 strip 1.9 um wide. The fence runs from below the lower dummies to the upper dummy line,
-where it is tied to VSSA. Below the array it continues as a Metal5 leg between the two straps, down
-past the lower dummy plates to a Metal5 shield that runs midway between the two slices' buses.
-Where a gate drop falls in the same gap (``GP4``), the leg steps 1 um aside to keep off it.
+The four top plates are joined as an H on TopMetal1 and leave through a Metal5 island in the middle
+of the core onto the gate's Metal4 riser. The bottom plates leave on Metal4, the lower units from
+their sides and the upper units from their upper edges, and run up to the two bottom-plate buses on
+Metal3 above the array (A net at y = 81.4, B net at y = 80.6).
 
-Each column's top plate leaves the lower dummy on a 0.2 um Metal5 strap down to its group's bus.
-The buses are 0.2 um wide and nested 3.0 um apart within a slice and 5.0 um apart between slices,
-the outermost group's bus 14 um above the middle of the amplifier row, so that the straps stay
-short. A gate drop on Metal4 falls straight from the bus onto its pair gate where the bus spans
-the gate (``GP0`` to ``GP3``, ``GN0`` and ``GN1``). The other four (``GN2``,
-``GN3``, ``GP4``, ``GN4``) leave the end of the bus on Metal3, drop midway between two columns and
-step across to the gate on Metal3 12.2 um above the amplifier row, so that no drop runs under
-another group's strap.
+Twelve dummy units on VSSA form a ring around the core. The ring stands 2 um clear of the core
+(bottom plate to bottom plate), because every dummy plate beside a bottom plate adds to the input
+capacitance. The dummies' bottom plates are joined on Metal5 and
+their top plates on TopMetal1 along the ring's outer edge only, so that the gate net faces no more
+VSSA metal than the dummies' own plates. A Metal4 drop 20.7 um from the tile's middle ties each ring
+to the VSSA line under the amplifiers. Neighbouring rings stand about 2 um apart.
+
+Switches
+--------
+
+Each bottom-plate net has one reference switch and one input switch. Each is one ``sg13_lv_nmos``
+device (L 0.13 um) with as many fingers as the net has units, as in the schematic.
+
+==============  =====  ===============  ============
+Switch          Gate   Source           Finger width
+==============  =====  ===============  ============
+reference       PHI2   VREFP            2.5 um
+reference       PHI2   VREFN            0.5 um
+input           PHI1   VINP or VINN     1 um
+==============  =====  ===============  ============
+
+The switches stand on a shared p-tap strip at y = 82.45 without guard rings, which would load the
+bottom plates. From 1.2 um off the tile's middle outward, each half holds the A net's reference
+switch, a 0.5 um gap, its input switch and a 1.5 um gap, then the B net's pair in the same order.
+The wider gap after each input switch keeps every input riser away from the next clock riser. A net
+without units (A in slice 0, B in slice 4) has no switches. The source regions are strapped on
+Metal2 above the device and rise on Metal3 to their bus. The drain regions drop on Metal2 to the
+bottom-plate bus below. The gate leaves from the end of its upper contact row and rises on Metal3
+to its clock bus.
+
+Buses
+-----
+
+=========  ======  =============================  ====================
+y (um)     Layer   Net                            Extent
+=========  ======  =============================  ====================
+97.0       Metal4  VREFP                          its own risers
+95.8       Metal4  VREFN                          its own risers
+94.6       Metal4  PHI2                           its own risers
+93.4       Metal4  PHI1                           its own risers
+90.6       Metal4  VINN                           its own risers
+89.1       Metal4  VSSA                           full width
+87.6       Metal4  VINP                           its own risers
+82.45      Metal1  VSSA (switch tap strip)        full width
+81.4       Metal3  A bottom-plate nets            each net's reach
+80.6       Metal3  B bottom-plate nets            each net's reach
+39.805     Metal3  VBN                            full width
+38.5       Metal3  PHI1E1B                        full width
+37.49      Metal3  VDDA                           full width
+35.4       Metal1  VSSA                           full width
+34.0       Metal3  ON1, ON3                       each net's reach
+33.0       Metal3  ON0, ON2, ON4                  each net's reach
+32.0       Metal3  OP1, OP3                       each net's reach
+31.0       Metal3  OP0, OP2, OP4                  each net's reach
+30.0       Metal3  VSSA                           full width
+=========  ======  =============================  ====================
+
+The input buses run lowest, 3 um apart and 2.8 um below the clocks, with a VSSA line midway between
+them. The inputs are driven in antiphase, and a coupling between them would count twice in the input
+capacitance. Each source and clock bus spans only its own risers. Each output bus spans its Cu2
+tracks and its amplifier drop, and even and odd slices alternate levels, so neighbouring slices of
+one side never share a level.
 
 Cu2 array
 ---------
 
-The 160 Cu2 units (``cap_cmim`` 1.6 um by 1.6 um) form 38 columns of six rows at 3.8 um pitch in
-both directions. The pitch is wider than the kit's plates need because neighbouring bottom plates of
-two slices couple strongly at 3.3 um. The 30 signal columns hold four interpolation units each
-between two shorted dummy rows. Counting columns from 0 at the left edge, ``SPk`` is column 1 + k
-and ``SNk`` the mirrored column 36 - k, so each pair of second-stage inputs shares its centroid.
-Within a column the units follow the slice pattern below (bottom row first), where s = floor(k/4)
-and j = k mod 4.
+The Cu2 array holds 40 columns at 4.9 um pitch (x = 14.45 to 205.55) by 7 rows at 3.8 um pitch of
+``cap_cmim`` units 1.6 um by 1.6 um. Rows 0 and 6 and the two end columns are dummies on VSSA.
+
+===========  ==========================================
+Columns      Content
+===========  ==========================================
+0, 39        dummies
+1, 2         loads of ``OP0``
+3, 4         loads of ``ON0``
+3 + 2k       ``SPk`` (k = 1 to 15)
+4 + 2k       ``SNk`` (k = 1 to 15)
+35, 36       loads of ``OP4``
+37, 38       loads of ``ON4``
+===========  ==========================================
+
+Each second-stage input k has a column of four units in rows 1 to 4, with ``SPk`` left of ``SNk``.
+The column's top-plate strap on TopMetal1 carries the port. Row 5 is a dummy whose plates are
+joined to row 6. The units follow the slice pattern below (bottom row first), where s = floor(k/4)
+and j = k mod 4, and a unit of slice s sits on ``OPs`` in a P column and on ``ONs`` in an N column.
 
 =  ================
 j  Rows 1 to 4
@@ -120,282 +217,148 @@ j  Rows 1 to 4
 3  s+1, s+1, s, s+1
 =  ================
 
-The end-slice dummy loads take two columns each, five units a column with the bottom plate on
-VSSA. Each stands beside its own slice's columns: ``OP0`` in columns 0 and 1, ``ON0`` in 36 and 37,
-where they form the array's side dummies, and ``OP4`` in 17 and 18 and ``ON4`` in 19 and 20 in the
-middle. Columns 19 to 37 are shifted 1.7 um to the right, because the two middle load columns carry
-the two outputs of slice 4.
+Each unit's bottom plate reaches its bus through a via stack and a Metal2 track 1.2 um from the
+column's centre, slice s on the left and slice s+1 on the right.
 
-The bottom plates of a column reach their buses on Metal2 tracks 1.2 um either side of the column's
-centre. The two tracks swap sides from column to column, so that a track faces a track of its own
-net in the next column. Above the array each output meets its columns on a local level, even
-slices on level 1 and odd slices on level 2. An output whose amplifier drop lies beyond the reach of
-its local bus continues on a feed level of its own, joined to the local bus by a Metal4 jog just
-past its end. Levels 0 to 2 are 2.0 um apart and the feed levels 2.4 um, counting upward from the
-array.
+The end slices drive ten load units each, so that slices 0 and 4 see the sixteen units of the middle
+slices. Each load takes two columns of five units (rows 1 to 5) at the array's ends. Their bottom
+plates sit on the column's VSSA Metal5, and their top plates are strapped on TopMetal1 up past row 6
+to a Metal5 island, from which a Metal4 riser reaches the output's level.
 
-=====  ==================================
-Level  Nets
-=====  ==================================
-0      VSSA
-1      OP0, OP2, OP4, ON0, ON2, ON4
-2      OP1, OP3, ON1, ON3
-3      ON2 feed
-4      ON0 feed
-5      OP2 and OP4 feeds
-6      OP3 and ON4 feeds
-7      ON1 feed
-=====  ==================================
+The dummy rows are joined on Metal5 and on TopMetal1 along the array. The TopMetal1 of row 6 runs
+from column 5 to column 34 only, clear of the load straps. Fifteen Metal4 drops tie row 6 to the
+VSSA level at y = 30.
 
-``OP0``, ``OP1`` and ``ON3`` reach their amplifiers on their local level. The array starts 5.6 um
-from the cell origin, which keeps each of these drops at least 0.8 um from the Metal2 tracks that
-reach its level.
+Supplies
+--------
+
+A Metal2 spine at the left edge (x = 0.2 to 0.6) joins the VSSA level at y = 30, the Metal1 VSSA
+line under the amplifiers and the switch tap strip, and continues up to the Metal4 VSSA line between
+the input buses. It carries the VSSA port. VDDA reaches the loads and the n-taps of the offset
+switches from its Metal3 line.
 
 Ports
 -----
 
-========================  =========  ==============================================================
+========================  =========  ===================================================
 Port                      Layer      Place
-========================  =========  ==============================================================
-VINP, VINN                Metal4     one shared track above the switches, P half left, N half right
-PHI1, PHI2, VREFN, VREFP  Metal4     tracks above the switches
-PHI1E1B, VBN, VDDA        Metal3     left end of the amplifier row
-VSSA                      Metal2     spine left of the amplifier row
-SP1 to SP15, SN1 to SN15  TopMetal1  bottom edge
-========================  =========  ==============================================================
+========================  =========  ===================================================
+VINP, VINN                Metal4     left end of their buses, y = 87.6 and 90.6
+PHI1, PHI2, VREFN, VREFP  Metal4     left end of their buses, y = 93.4 to 97.0
+VDDA, PHI1E1B, VBN        Metal3     left edge, y = 37.49, 38.5 and 39.805
+VSSA                      Metal2     spine at the left edge, y = 49 to 50
+SP1 to SP15, SN1 to SN15  TopMetal1  column straps of the Cu2 array, rows 2 and 3
+========================  =========  ===================================================
 
 Rebuilding
 ----------
 
-``make layout`` runs the Magic script with the kit's magicrc in ``build/layout`` and writes
-``build/layout/leoci_frontend.gds``. A KLayout step then adds EXTBlock (111/0) over the ten rppd
-bodies, because Magic leaves that layer out of its GDS. ``signoff run signoff/frontend.toml`` checks
-the result, and ``signoff extract signoff/frontend.toml`` writes the extracted netlist in seconds.
-The picture above is redrawn with
+``make layout`` runs the script with the kit's magicrc in ``build/layout`` and writes
+``build/layout/leoci_frontend.gds``. ``layout/extblock.py`` then adds EXTBlock (111/0) over the ten
+rppd resistors, because Magic leaves that layer out of its GDS.
+``signoff run signoff/frontend.toml`` checks the cell, and
+``signoff extract signoff/frontend.toml`` writes the extracted netlist to
+``build/extracted/leoci_frontend.spice``, whose wiring per net is listed by
+``python3 layout/wiring.py build/extracted/leoci_frontend.spice``. The picture above is redrawn with
 ``$PYTHON_EXE layout/frontend_png.py build/layout/leoci_frontend.gds doc/frontend_layout.png``.
 
 Results
 -------
 
-All figures come from ``signoff run signoff/frontend.toml --out build/work/layout3/final -j 2`` on
-the extracted layout, which passed every check.
+Every figure below comes from ``signoff run signoff/frontend.toml`` on 2026-12-20 on the extracted
+layout of this script, which gave SIGNOFF PASS.
 
 ====================================================  ================================================
 Check                                                 Result
 ====================================================  ================================================
 DRC, kit KLayout deck                                 no violation (density and antenna rules not run)
-LVS, Magic and netgen                                 191 devices, 81 nets and 40 ports match uniquely
-Extraction                                            capacitance only, 860 fF of wiring in all
-Layout fault (drain drops stop short of their buses)  caught by LVS
+LVS, Magic and netgen                                 277 devices and 40 ports match
+Extraction                                            capacitance only, 754.6 fF of wiring in all
+Layout fault (switch drain drops short of their bus)  caught by LVS
 ====================================================  ================================================
 
-The input-capacitance row runs the extracted core alone, held in phi1 with its own bias generator,
-the second-stage inputs held at 0.8 V through 2 kOhm, and both inputs driven in antiphase through
-50 Ohm.
+The input capacitance comes from bench ``frontend_cin``, which runs the extracted core alone, held
+in phi1 with its own bias generator. The references and both inputs are driven through 50 Ohm, the
+inputs in antiphase, and the second-stage inputs are held at 0.8 V through 2 kOhm. The larger of the
+two sides is reported.
 
 =========  ==========================  ======
 Corner     Input capacitance per side  Limit
 =========  ==========================  ======
-typical    325.6 fF                    350 fF
-slow_cold  343.0 fF                    350 fF
-fast_hot   308.3 fF                    350 fF
+typical    317.4 fF                    350 fF
+slow_cold  334.2 fF                    350 fF
+fast_hot   300.5 fF                    350 fF
 =========  ==========================  ======
 
-The schematic without wire loads gives 252.7 fF at typical and 269.4 fF at slow_cold, so the layout
-adds about 73 fF per side. The slice shields added 5.7 fF of it, mostly because the slice gaps
-widen the Cu1 array by 24 um and so lengthen the bottom-plate buses of the outer groups. The
-converter's ``input_cap`` bench has not been rerun on this core.
-
 Wiring capacitance
-------------------
+~~~~~~~~~~~~~~~~~~
 
-Totals per net from the extracted layout of the same run, every coupling included.
+The totals below are read by ``layout/wiring.py`` from the netlist that the same run extracted.
+Each total counts every coupling of the net in full.
 
-===================================  ===============================
-Net                                  Wiring
-===================================  ===============================
-VINP, VINN                           11.0 fF, 11.0 fF
-bottom plates, P side                5.8 to 19.7 fF (BP0B, BP1B largest)
-bottom plates, N side                6.2 to 22.0 fF (BN0B largest)
-slice inputs GP0 to GP4              24.4, 22.6, 18.0, 21.7, 21.1 fF
-slice inputs GN0 to GN4              24.7, 23.6, 15.1, 20.9, 21.8 fF
-slice outputs OP0 to OP4             31.3, 34.4, 34.5, 35.3, 33.2 fF
-slice outputs ON0 to ON4             38.3, 39.0, 36.2, 34.4, 31.4 fF
-VBN                                  15.2 fF
-second-stage inputs (SP1, SP8, SN1)  6.3, 6.3, 6.3 fF
-===================================  ===============================
+============================  ==================================
+Nets                          Wiring
+============================  ==================================
+GP0 to GP4                    9.74 to 9.77 fF
+GN0 to GN4                    9.79 to 9.82 fF
+OP0 to OP4                    30.10, 37.73, 37.99, 37.72, 30.52 fF
+ON0 to ON4                    29.97, 37.40, 37.84, 37.42, 29.73 fF
+SP1 to SP15                   2.55 to 2.57 fF
+SN1 to SN15                   2.55 to 2.57 fF
+============================  ==================================
 
-=================================================  ============
-Coupling                                           Value
-=================================================  ============
-slice input to any net of another slice            0.07 fF at most
-slice input to its own inverting output            1.59 to 1.64 fF
-slice input to its own non-inverting output        1.57 to 1.67 fF
-two inputs of one slice                            2.1 to 4.8 fF
-outputs of neighbouring slices of one side         3.3 to 3.8 fF
-two outputs of one slice                           2.2 to 3.4 fF
-outputs of slices two or more steps apart          0.9 fF at most
-=================================================  ============
+=============================  ========================================================  =======
+Figure                         Meaning                                                   Value
+=============================  ========================================================  =======
+``gate_max_ff``                largest slice-input wiring                                9.82 fF
+``gate_pn_max_ff``             largest difference between ``GPs`` and ``GNs``            0.05 fF
+``gate_slice_spread_ff``       spread over the ten slice inputs                          0.08 fF
+``interpolation_max_ff``       largest second-stage input wiring                         2.57 fF
+``interpolation_pn_max_ff``    largest difference between ``SPk`` and ``SNk``            0.01 fF
+``interpolation_spread_ff``    spread over the thirty second-stage inputs                0.02 fF
+``gp0_other_ff`` and the rest  largest coupling of a slice input to another slice's net  0.00 fF
+=============================  ========================================================  =======
 
-The largest coupling from each slice input to any net of another slice (gates, outputs and bottom
-plates) is listed below for this core and for the core before the slice shields, both extracted.
-The earlier figures come from ``signoff extract`` on the GDS that the run
-``signoff run signoff/frontend.toml --out build/work/layout2/final -j 2`` checked.
+The couplings of ``GP1`` below are read from the ``Cw`` elements of the same netlist. The other P
+inputs differ only in how the 2.12 fF to their own bottom plates divides between the A and B nets.
 
-=====  ========================  ========================
-Net    Before the shields        With the shields
-=====  ========================  ========================
-GP0    0.10 fF (``GN4``)         0.07 fF (``GN2``)
-GN0    4.56 fF (``GN1``)         0.05 fF (``GN2``)
-GP1    3.99 fF (``GP3``)         0.06 fF (``GP4``)
-GN1    4.56 fF (``GN0``)         0.07 fF (``GN4``)
-GP2    2.84 fF (``GP4``)         0.05 fF (``GP0``)
-GN2    0.14 fF (``GP3``)         0.07 fF (``GP0``)
-GP3    3.99 fF (``GP1``)         0.05 fF (``GP0``)
-GN3    3.46 fF (``GN4``)         0.05 fF (``GP0``)
-GP4    2.84 fF (``GP2``)         0.06 fF (``GP0``)
-GN4    3.46 fF (``GN3``)         0.07 fF (``GN1``)
-=====  ========================  ========================
+==============================  =============
+Net                             Coupling
+==============================  =============
+VSSA                            5.69 fF
+BP1B, BP1A (own bottom plates)  1.59, 0.53 fF
+ON1 (inverting output)          0.85 fF
+OP1                             0.52 fF
+tail of amplifier 1             0.38 fF
+GN1                             0.10 fF
+VDDA, PHI1E1B                   0.05, 0.04 fF
+==============================  =============
 
-Before the shields each slice input coupled 0.3 fF (P side) to 0.5 fF (N side) more to its own
-inverting output than to its non-inverting one. With the longer output risers the two differ by
-0.03 fF at most.
+The N inputs mirror this, with 0.83 fF to ``OPs`` and 0.53 fF to ``ONs``. Each input therefore
+couples about 0.3 fF more to its inverting output than to its non-inverting one, and the 1.45 um
+neutralization capacitors are sized to cancel this as well as the pair's own Cgd.
 
-The P-side input nets (``VINP`` and the P bottom plates) carry 68 fF that is not in phase with them,
-43 fF of it to VSSA.
+The slice inputs carry 9.7 to 9.8 fF of wiring against the 6 fF aimed at for this core, so that aim
+is not met. About 5.7 fF of it is coupling to VSSA and 2.1 fF to the slice's own bottom plates,
+which is in parallel with the Cu1 units. The P and N inputs of a slice agree within 0.05 fF, the
+slices within 0.08 fF, and ``SPk`` and ``SNk`` agree within 0.01 fF. No slice input has a
+coupling element to a net of another slice.
 
-Design failures
----------------
+Converter figures
+~~~~~~~~~~~~~~~~~
 
-Input capacitance over the limit on the first extraction
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The converter's benches run the extracted core with the other blocks as schematics
+(``signoff sim signoff/leoci.toml BENCH``, 2026-12-20, on this layout).
 
-The first extracted core gave 402 fF per side at typical. The P and N bottom-plate buses and the
-input buses ran at minimum pitch, and because the inputs are driven in antiphase every coupling
-between the two sides counted twice. The input buses spanned the whole switch row at 0.4 um gaps,
-the switches sat far from their buses, and each switch's tap ring and long drain drop added to its
-bottom plate.
+============================================================  ==========  ==========  ==========
+Figure                                                        typical     slow_cold   fast_hot
+============================================================  ==========  ==========  ==========
+k1, slice 2 at the strobe (bench ``stability``)               0.626       0.655       0.593
+gain at the strobe, comparator 8 (bench ``stability``)        2.15        2.19        2.19
+input capacitance per side, converter (bench ``input_cap``)   317.4 fF    334.2 fF    300.5 fF
+============================================================  ==========  ==========  ==========
 
-Fix: the two sides are kept apart in the bottom-plate buses, between opposite Cu1 columns and in the
-input buses, which now share one low track with the P half on the left. The switches sit in the
-free slots of their own side nearest their buses, bottom-aligned on one tap strip without rings.
-The bottom-plate tracks and buses narrowed to 0.2 um where they cross, and the top plates are
-joined on TopMetal2, whose fringe onto the bottom plates is weaker. The figure fell to 319 fF at
-typical.
-
-Slice inputs coupled across the range
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In the first extraction the slice inputs carried 22 to 48 fF of wiring, and the inputs of slices 0
-and 4 coupled by 13.7 fF. The group order put distant slices side by side, the top-plate buses and
-straps ran on TopMetal1, and the gate feeds ran 1 um apart.
-
-Fix: the groups were reordered as in the table above, the top-plate buses and the straps below the
-array moved to Metal5, and the gate feeds were spread to 3.4 um and 2 um. The slice inputs then
-carried 18 to 30 fF, and no two slices more than two steps apart coupled by more than 0.25 fF.
-
-Implant errors at the gates of generated devices
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With a guard ring and no lower gate contact, the MOS generator brings the ring's implant within
-0.30 um of the gate (pSD.i at the PMOS, pSD.j at the NMOS).
-
-Fix: both gate contacts are kept, and the unused lower one is widened to the minimum Metal2 area.
-
-Metal2 spacing in the 0.5 um switches
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In a 0.5 um finger the generator's drain and source vias reach within 0.12 um of the gate contact
-(M2.b).
-
-Fix: every switch is drawn without the generator's drain and source vias and gets its own via at
-mid-finger, 0.22 um from the gate contact.
-
-Neutralization capacitors without a contact
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The capacitor generator leaves out the Vmim of a 1.2 um cap_cmim, so the top plate of the
-neutralization capacitors was open.
-
-Fix: the script paints the contact layer over the whole 1.2 um plate of that cell, which gives one
-Vmim.
-
-Floating dummy columns
-~~~~~~~~~~~~~~~~~~~~~~
-
-With the side dummy columns of Cu1 left floating, the operating point of the input-capacitance
-bench was reached only by ngspice's transient fallback.
-
-Fix: the side columns are tied to the switch tap strip.
-
-Slice inputs and outputs far above the wire-load estimate
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The core that first passed sign-off put 17.7 to 30.1 fF of wiring on the slice inputs (3 fF
-estimated) and 43.2 to 51.5 fF on the slice outputs (8 fF estimated). Neighbouring outputs of one side
-coupled by 8.5 to 11.4 fF, ``ON0`` and ``OP4`` by 7.8 fF, and neighbouring input groups by 5.7 to
-7.3 fF. Most of the output coupling was inside the Cu2 array, where the two Metal4 tracks of a
-column ran 1.1 um apart under each other's plates and the plates stood 0.5 um apart. The output
-buses sat on one level each, so the N-side tracks climbed past all five P buses, and the end-slice
-loads of slices 0 and 4 stood side by side at both edges. On the input side the TopMetal2 straps of
-neighbouring columns ran beside each other over all four rows, and the gate feeds took long detours
-to a common crossing point.
-
-Fix: the Cu2 pitch went to 3.8 um, the tracks to Metal2 with alternating sides, the buses to the
-levels above, and the loads beside their own slices. The Cu1 upper dummies went to VSSA, which
-shortens the straps, the columns went to 5.0 um, the top-plate buses were narrowed and packed
-closer, and the gate drops fall straight onto their gates.
-
-Errors in the first rerouted core
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The stacked via at the end of a top-plate bus left a 0.3 um square of Metal4 (M4.d), a jog that
-ended on its own gate left a square of Metal3 (M3.d), and the ``OP0`` drop landed 0.25 um from a
-Metal2 track of its own net (M2.b, V2.b).
-
-Fix: the Metal4 pad is 0.5 um long, a drop that lands on its gate skips the lower jog, and the Cu2
-origin moved to 5.6 um.
-
-Wider amplifier tracks
-~~~~~~~~~~~~~~~~~~~~~~
-
-Spreading the amplifier's local Metal3 tracks from 0.6 um to 0.8 um pitch, to cut the 2.4 to 3.4 fF
-between each output and the tail, split an output net in LVS next to a PMOS offset switch. The
-0.6 um pitch was kept.
-
-Slice inputs coupled to other slices
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In the converter's stability bench on the extracted core, the front-end gain from the input to the
-slice-2 gates (k1) was 0.31 against 0.66 on the schematic. Neighbouring groups of two slices coupled
-their top plates by 2.8 to 4.6 fF, one side to the same side, through the TopMetal2 straps 3 um
-apart, the lower dummy plates 1.4 um apart and the nested buses. In phi2 each of these couplings put
-a share of another slice's differential swing on one gate only. Each slice input also coupled 0.3
-to 0.5 fF more to its own inverting output than to its non-inverting one, which the amplifier gain
-multiplies.
-
-Fix: the slice gaps went to 8.0 um with a VSSA fence on TopMetal2 and TopMetal1, continued on
-Metal5 between the straps and the buses, and a TopMetal1 shield went between neighbouring
-amplifiers. The buses and straps narrowed to 0.2 um and the output risers of the neutralization
-capacitors were lengthened. No slice input couples to a net of another slice by more than 0.07 fF.
-
-Shield tie without enclosure
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first fence ended its TopMetal1 pad 0.29 um past the lower TopVia1 (TV1.d, 0.42 um).
-
-Fix: the TopMetal1 strip reaches 0.49 um past the via.
-
-Open items
-----------
-
-The slice inputs carry 15.1 to 24.7 fF of wiring against 3 fF in the schematic's estimate, 1.2 to
-3.4 fF more than before the slice shields. The couplings to other slices, 2.8 to 4.6 fF before, now
-go to VSSA through the fences, and the 24 um wider array lengthens the outer groups' buses. Of each
-input's wiring, about 5 fF is at the amplifier and 6.5 to 13.8 fF goes to VSSA. A further cut could
-come from tying the lower dummy row to VSSA, which would need a new strap exit below the dummies.
-The slice outputs carry 31.3 to 39.0 fF against 8 fF, of which 11 to 18 fF is to VSSA (Metal2 tracks
-and feeds), about 6 fF to the Cu2 top plates and 2.4 to 3.4 fF to the amplifier's tail. Neighbouring
-outputs of one side still couple by 3.3 to 3.8 fF. The input-capacitance margin at slow_cold is 7.0
-fF. The converter's linearity, wake-up and stability benches have not been run on this core, so k1
-on the extracted layout is not known yet.
+Without mismatch at typical (bench ``agreement``) the trip points before the latch of comparators 1
+to 15 lie at -1.43, +0.84, +0.60, -1.19, -1.76, -0.04, +0.33, -0.28, -0.96, +0.66, +0.92, +0.22,
+-1.44, -0.19 and +0.87 mV from their levels, within 1.76 mV, and the chain gains in place are 2.02 to
+2.15. The first drawn core had +4.5 to +7.4 mV at comparators 1 to 7.

@@ -4,10 +4,12 @@ Real-number model
 ``model/leoci_model.sv`` is a real-number SystemVerilog model of the converter with the ports of the
 IP. It samples the differential input, compares it with fifteen levels through the two amplifier
 stages and the latches, and passes the thermometer code through the encoder RTL itself, so its output
-``d`` has the Gray code, latency and reset of the logic. It carries what sets the codes at 250 MS/s:
-each comparator's own trip point, the chain gain at the strobe, the latch offsets, the input tracking
-and an input-referred noise estimate. It runs in Icarus Verilog 13 and takes its parameters from block
-simulations of the transistor circuit at one corner and mismatch sample.
+``d`` has the Gray code, latency and reset of the logic. It runs in Icarus Verilog 13. From block
+simulations of the transistor circuit at one corner and mismatch sample it reads each comparator's
+trip point, its chain gain at the strobe and a latch offset, and the large-signal transfers of the two
+amplifier stages. Its twelve scalar parameters (timing, capacitive divisions, small-signal gains and
+noise) are not loaded, so it runs on typed-in defaults with no noise (see Parameters). Its latch
+offsets come from fifteen latches simulated on their own, not from the converter's latches.
 
 Ports
 -----
@@ -81,9 +83,9 @@ Parameters
 Without the plusarg ``+leoci_parameters=FILE`` the model uses ideal levels, equal chain gains, no
 offsets and no noise, as the logic bench does. The file holds one parameter a line, ``name value``,
 ``name index value`` for a comparator or slice, and ``fe_transfer`` or ``s2_transfer`` rows of input and
-output. An unknown name or a malformed line stops the simulation. The benches ``sndr`` and
-``agreement`` write this file in their run folder from the block simulations below, at the corner
-and mismatch sample of the run, and no numbers are kept in the project.
+output. A malformed line stops the simulation, but an unknown name is accepted (see below). The
+benches ``sndr`` and ``agreement`` write this file in their run folder from the block simulations
+below, at the corner and mismatch sample of the run, and no numbers are kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -119,10 +121,46 @@ and mismatch sample of the run, and no numbers are kept in the project.
      - sampling skew of slice i
      - none; the five slices share one PHI1 wire and the value stays 0
 
-The latch deck has its own fifteen latches, so its offsets are a draw from the same mismatch
-distribution at the same seed and corner, not those of the converter's latches. ngspice devices are
-silent in a transient, so the noise is an estimate from ``.noise`` on the amplifiers and is applied
-as seeded random numbers. Latch noise and clock jitter are not included.
+The twelve scalar parameters are not loaded. The model sets them in a ``case`` on the parameter
+name, which Icarus 13 compiles but runs with its first branch for every name. Each scalar line prints
+"VVP ERROR: %cmp/u operand width mismatch", and the simulation still exits with 0. Every scalar of the
+file is therefore written into ``sample_delay_ps``, an unknown name is accepted in the same way, and
+the other eleven keep the defaults typed into the model. The rows with an index and the transfer
+tables are compared with ``==`` and are read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value in use
+   * - sample_delay_ps
+     - the last scalar of the file, ``noise_comparator_v`` in volts (about 0.001), which rounds to a
+       delay of 0 ps, so each slice holds its input at the falling clk edge
+   * - strobe_delay_ps
+     - 1050
+   * - latch_delay_ps
+     - 400
+   * - clkd_delay_ps
+     - 100
+   * - wake_ns
+     - 6.0
+   * - tau_in_ps
+     - 60
+   * - k1, a1
+     - 0.52, 2.2
+   * - k2, a2
+     - 0.59, 2.4
+   * - noise_slice_v, noise_comparator_v
+     - 0, 0
+
+The model therefore runs on these typed-in defaults and adds no noise. ngspice devices are silent in
+a transient, so noise can enter the model only as seeded random numbers with the rms of the
+``.noise`` estimate, and with both rms values at 0 there is none. Latch noise and clock jitter are
+not modelled either.
+
+The latch deck has its own fifteen latches, driven through a typed-in 3.4 kOhm source, so its
+offsets are a draw from the same mismatch distribution at the same seed and corner, not those of the
+converter's latches.
 
 Benches
 -------
@@ -142,7 +180,8 @@ Long records
 Records too long for CI run on the model from ``make model-records``, which runs the bench
 ``model_records`` of ``benches/blocks.toml``: the block simulations at one corner and sample, then a
 16384-point spectrum (7799 cycles, 118.96 MHz) and a two-way ramp in steps of 1/64 LSB. Its results
-at typical with three mismatch samples (2026-12-20, the circuit of the datasheet) are below.
+at typical with three mismatch samples (2026-12-20, the circuit of the datasheet) are below. They come
+from the model in the state described under Parameters, on typed-in defaults and without noise.
 
 .. list-table::
    :header-rows: 1

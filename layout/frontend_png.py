@@ -35,7 +35,9 @@ def main(source, target):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 900, 1000)
+    box = view.cellview(index).layout().top_cell().dbbox()
+    width = 1200
+    view.save_image(target, width, int(width * box.height() / box.width()) + 40)
 
 
 if __name__ == "__main__":

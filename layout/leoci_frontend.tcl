@@ -33,7 +33,8 @@ proc cell_of {kind args} {
         if {$kind eq "cap_cmim" && [dict get $args w] < 1.6} {
             # the generator leaves a unit this small without its vmim, so the contact is painted over the whole plate
             load $cell
-            box -0.6um -0.6um 0.6um 0.6um
+            set h [expr {[dict get $args w] / 2.0}]
+            box -${h}um -${h}um ${h}um ${h}um
             paint mimcc
         }
         load $top
@@ -47,12 +48,6 @@ proc place {cell x y {orient 0}} {
 }
 
 proc device {kind x y args} { place [cell_of $kind {*}$args] $x $y }
-
-# the unused lower gate contact is widened to the minimum metal2 area
-proc low_pad {x yc w} {
-    set y [expr {$yc - $w / 2.0 - 0.22}]
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.145}] [expr {$x + 0.3}] [expr {$y + 0.145}]
-}
 
 # a half tile is drawn in d, the distance from the tile's middle, and mirrored by sign
 set xt 0.0
@@ -74,8 +69,8 @@ set yvss [expr {$ya - 14.6}]
 set ycu1 [expr {$ya + 21.6}]
 set ybus [dict create A [expr {$ya + 31.4}] B [expr {$ya + 30.6}]]
 set ybase [expr {$ya + 33.2}]
-# the input buses run lowest, 3 um apart and 2 um below the clocks, because the inputs are driven in antiphase
-# and a coupling between them counts twice in the input capacitance
+# the input buses run lowest, with short risers, 3 um apart with a vssa line between them and 2.8 um below the
+# clocks; the inputs are driven in antiphase, so a coupling between them counts twice in the input capacitance
 set ysrc [dict create VINP [expr {$ya + 37.6}] VINN [expr {$ya + 40.6}] PHI1 [expr {$ya + 43.4}] \
                       PHI2 [expr {$ya + 44.6}] VREFN [expr {$ya + 45.8}] VREFP [expr {$ya + 47.0}]]
 set level2 [dict create VSSA [expr {$ya - 20.0}] even_p [expr {$ya - 19.0}] odd_p [expr {$ya - 18.0}] \
@@ -145,24 +140,25 @@ proc amplifier_half {} {
     # outer row to the output, and an n-tap beyond the outer row. its contact rows cover half the finger, because
     # the coupling between them counts 1 + a1 times at the gate, and the switch has resistance to spare
     set ym [expr {$ya - 1.0}]
-    device sg13_lv_pmos [X 4.3] $ym w 4 l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 diffcov 50
-    set yi [expr {$ym + 0.6}]
+    device sg13_lv_pmos [X 4.3] $ym w 2 l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 diffcov 50
+    set yi [expr {$ym + 0.25}]
     R metal3 1.12 [expr {$yi - 0.1}] 4.25 [expr {$yi + 0.1}]
-    V via1 4.045 $yi 0.26 0.36
+    V via1 4.045 $yi 0.26 0.26
     V metal2 4.045 $yi 0.3 0.5
     V via2 4.045 $yi 0.2 0.2
-    V via1 4.555 [expr {$ym - 0.6}] 0.26 0.36
-    R metal2 4.405 [expr {$yo - 0.15}] 4.705 [expr {$ym - 0.35}]
-    V via2 4.555 $yo 0.2 0.2
-    R metal2 4.0 [expr {$ym + 2.075}] 4.6 [expr {$ym + 2.365}]
-    set yg [expr {$ym - 2.22}]
+    V via1 4.555 [expr {$ym - 0.25}] 0.26 0.26
+    R metal2 4.405 [expr {$ym - 0.5}] 4.91 [expr {$ym - 0.1}]
+    R metal2 4.61 [expr {$yo - 0.15}] 4.91 [expr {$ym - 0.1}]
+    V via2 4.76 $yo 0.2 0.2
+    R metal2 4.0 [expr {$ym + 1.075}] 4.6 [expr {$ym + 1.365}]
+    set yg [expr {$ym - 1.22}]
     R metal2 4.2 $yg 4.4 [expr {$yphi - 0.15}]
     V via2 4.3 $yphi 0.2 0.2
-    R nwell 3.585 [expr {$ym - 2.31}] 6.15 [expr {$ym + 2.31}]
-    R nsubdiff 5.45 [expr {$ym - 1.5}] 5.75 [expr {$ym + 1.5}]
-    R nsubdiffcont 5.52 [expr {$ym - 1.4}] 5.68 [expr {$ym + 1.4}]
-    R metal1 5.45 [expr {$ym - 1.5}] 5.75 [expr {$ym + 1.5}]
-    R metal1 5.45 [expr {$yvdd - 0.15}] 5.75 [expr {$ym - 1.4}]
+    R nwell 3.585 [expr {$ym - 1.31}] 6.15 [expr {$ym + 1.31}]
+    R nsubdiff 5.45 [expr {$ym - 0.9}] 5.75 [expr {$ym + 0.9}]
+    R nsubdiffcont 5.52 [expr {$ym - 0.8}] 5.68 [expr {$ym + 0.8}]
+    R metal1 5.45 [expr {$ym - 0.9}] 5.75 [expr {$ym + 0.9}]
+    R metal1 5.45 [expr {$yvdd - 0.15}] 5.75 [expr {$ym - 0.8}]
     V via1 5.6 $yvdd
     V via2 5.6 $yvdd
     R metal2 5.4 [expr {$yvdd - 0.2}] 5.8 [expr {$yvdd + 0.2}]
@@ -240,6 +236,9 @@ proc cu1_half {} {
     V via5 $dc $yc 0.62 0.62
     V via4 $dc $yc 0.3 0.3
     R metal4 [expr {$dc - 0.15}] [expr {$ya + 4.85}] [expr {$dc + 0.15}] [expr {$yc + 0.15}]
+    # the riser passes between the lower units; a stub of equal length between the upper units gives all four
+    # the same coupling to the gate, which would otherwise move the slice's level
+    R metal4 [expr {$dc - 0.15}] $yc [expr {$dc + 0.15}] [expr {$yc + 9.8}]
 }
 
 # gate route to the pair, and cgd neutralization: the capacitor stands on the gate's metal4 below the array,
@@ -252,7 +251,7 @@ proc landing_half {} {
     V via3 $dc $yl 0.3 0.2
 
     set yc [expr {$ya + 9.0}]
-    device cap_cmim [X $dc] $yc w 1.2 l 1.2
+    device cap_cmim [X $dc] $yc w 1.45 l 1.45
     set yi [expr {$ya + 6.8}]
     R metal6 [expr {$dc - 0.82}] [expr {$yi - 0.63}] [expr {$dc + 0.82}] $yc
     V via5 $dc $yi 0.62 0.62
@@ -398,9 +397,7 @@ foreach {net y} [list VBN $yvbn PHI1E1B $yphi VDDA $yvdd] {
 }
 rect metal1 $xleft [expr {$yvss - 0.2}] $xright [expr {$yvss + 0.2}]
 
-# source and clock buses of the switches
-# each spans only its own risers; a vssa line between the two input buses takes the coupling that would
-# otherwise count twice
+# source and clock buses of the switches, each spanning only its own risers
 dict for {net y} $ysrc {
     set xs [dict get $srcx $net]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]

@@ -11,9 +11,10 @@ current-mirror-input latch, a precharged second latch and a NAND hold. A constan
 feeds every tail, and a non-overlapping clock generator of static gates makes the switch phases. The
 encoder (bubble correction, one-of-N, Gray ROM) is synthesisable SystemVerilog, laid out by the
 kit's stock OpenROAD flow. The front-end row with its interpolation capacitors is drawn in Magic and
-simulated from its extraction. A real-number SystemVerilog model with the IP's ports takes its
-parameters from block simulations of the transistors and carries the SNDR. The reference manual is
-`doc/datasheet.rst`.
+simulated from its extraction. A real-number SystemVerilog model with the IP's ports carries the SNDR.
+It reads the comparators' trip points, chain gains and latch offsets and the two amplifier transfers
+from block simulations, but its twelve scalar parameters are not loaded, so it runs on typed-in timing
+and gains with no noise (see Results). The reference manual is `doc/datasheet.rst`.
 
 ```
  VINP/VINN ──┬─ FE0 (-400 mV) ──┐
@@ -26,52 +27,66 @@ parameters from block simulations of the transistors and carries the SNDR. The r
 
 ## Results
 
-Every figure below comes from `signoff run signoff/leoci.toml` on 2026-12-20 on this circuit, and the
-drawn core's row from `signoff run signoff/frontend.toml` (SIGNOFF PASS) on the same day. The converter
-benches simulate every analog block as transistors, the front end from its extracted layout and the
-other blocks from their schematics with junction areas and estimated wire loads. SNDR comes from the
-real-number model, whose parameters come from block simulations at the same corner and mismatch
-sample. Rows with samples were run with three fixed-seed mismatch samples at each corner. The margin is
-the distance to the limit on the side that passes, negative when the row is missed.
+Every converter figure below comes from `signoff sim signoff/leoci.toml` runs of every row's bench on
+2026-12-20 on this circuit (rows with samples with three fixed-seed mismatch samples at each corner),
+and the drawn core's rows from `signoff run signoff/frontend.toml` (SIGNOFF PASS) on the same day. The
+logic rows are those of the last whole run, since the logic did not change. The converter benches
+simulate every analog block as transistors, the front end from its extracted layout and the other
+blocks from their schematics with junction areas and estimated wire loads. SNDR comes from the
+real-number model, which reads the comparators' trip points and chain gains, the latch offsets and the
+transfers of the two amplifier stages from block simulations at the same corner and mismatch sample.
+Its twelve scalar parameters (the four delays, `wake_ns`, `tau_in_ps`, `k1`, `a1`, `k2`, `a2` and the
+two noise figures) are not loaded. Icarus 13 compiles the `case` on the parameter name but runs only
+its first branch, printing "VVP ERROR: %cmp/u operand width mismatch" and exiting 0, so every scalar
+of the parameter file is written into `sample_delay_ps` and the other eleven keep their typed-in
+defaults. The model therefore runs on typed-in defaults with no noise. Its latch offsets come from a
+deck of fifteen latches of its own, driven through a typed-in 3.4 kOhm source, and not from the
+converter's latches. Every model figure below comes from the model in this state, so the sndr row's
+pass does not yet stand for the converter. The margin is the distance to the limit on the side that
+passes, negative when the row is missed.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
 | function_typical | 0 code errors | 0, all 16 codes | typical | 0 | met |
 | function | 0 code errors | 0 | every corner | 0 | met |
-| dnl | 0.5 LSB | 0.625 LSB | fast_hot, sample 3 | -0.125 LSB | unmet, pending |
-| inl | 0.5 LSB | 0.625 LSB | fast_hot, sample 3 | -0.125 LSB | unmet, pending |
+| dnl | 0.5 LSB | 0.631 LSB | slow_cold, sample 2 | -0.131 LSB | unmet, pending |
+| inl | 0.5 LSB | 0.667 LSB | slow_cold, sample 2 | -0.167 LSB | unmet, pending |
 | missing_codes | 0 | 0 | every sample | 0 | met |
-| sndr (model) | 23 dB | 22.84 dB | fast_hot, sample 2 | -0.16 dB | unmet, pending |
-| model_agreement | 0.15 LSB | 0.0625 LSB | typical | 0.0875 LSB | met |
+| sndr (model, see above) | 23 dB | 23.11 dB | fast_hot, sample 3 | 0.11 dB | met on the model as it stands |
+| model_agreement | 0.15 LSB | 0.125 LSB | typical | 0.025 LSB | met |
 | memory (project row) | every transition within one step | met in all 9 samples, largest difference 0.067 LSB | slow_cold | 0.058 LSB to the 0.125 LSB step | met |
 | wakeup | 40 ns | 12.46 ns | slow_cold | 27.5 ns | met |
-| power | 4.5 mW | 3.28 mW | typical | 1.22 mW | met |
-| powerdown_current | 5 uA | 2.02 uA | fast_hot | 2.98 uA | met |
-| input_capacitance | 350 fF | 343.0 fF | slow_cold | 7.0 fF | met, extracted |
-| fe_phase_margin | 60 deg | 110.4 deg | fast_hot | 50.4 deg | met |
-| s2_phase_margin | 60 deg | 103.0 deg | fast_hot | 43.0 deg | met |
+| power | 4.5 mW | 3.13 mW | typical | 1.37 mW | met |
+| powerdown_current | 5 uA | 1.82 uA | fast_hot | 3.18 uA | met |
+| input_capacitance | 350 fF | 334.2 fF | slow_cold | 15.8 fF | met, extracted |
+| fe_phase_margin | 60 deg | 106.5 deg | fast_hot | 46.5 deg | met |
+| s2_phase_margin | 60 deg | 103.1 deg | fast_hot | 43.1 deg | met |
 | bias_startup | 20 ns | 6.07 ns | slow_cold | 13.9 ns | met |
+| k1 (project row) | at least 0.59 | 0.593 | fast_hot | 0.003 | met, extracted |
+| systematic_trip (project row) | 2 mV | 1.76 mV | typical, comparator 5 | 0.24 mV | met, extracted |
 | logic_bench | 0 failures | 0 of 971 checks | one corner | 0 | met |
 | logic_reset | 0 unknown bits | 0 in 54 checks | one corner | 0 | met |
 | logic_slack | 0 ns | 0.109 ns (hold) | fast corner, 5% derate | 0.109 ns | met |
 | logic_route | 0 violations | 0 | routed encoder | 0 | met |
-| dnl_350 (stretch, no mismatch) | 0.5 LSB | 0.117 LSB | typical | 0.383 LSB | met |
-| frontend input_capacitance (drawn core alone) | 350 fF | 343.0 fF | slow_cold | 7.0 fF | met, extracted |
+| dnl_350 (stretch, no mismatch) | 0.5 LSB | 0.039 LSB | typical | 0.461 LSB | met |
+| frontend input_capacitance (drawn core alone) | 350 fF | 334.2 fF | slow_cold | 15.8 fF | met, extracted |
 
-Three of the four planted faults (`tests/faults/`) are caught: the bias that never starts by the
-wakeup row, the bubble correction padded with 0 by the logic bench, and the switch drains that stop
-short of their bus by LVS. The fourth, second-stage amplifier 6 with its inputs swapped, moves the
-model's SNDR to 19.49 to 19.91 dB in all nine samples, but the sndr row already fails without it, so
-signoff counts no catch and the fault stays on the pending list until that row passes.
+The front end is drawn as five identical slice tiles, each half with its own 2 x 2 common-centroid
+Cu1 core in a ring of dummies on VSSA, mirrored P and N, interdigitated input pairs and switches with
+the schematic's fingers (`doc/layout.rst`). Without mismatch at typical every trip point before the
+latch lies within 1.76 mV of its level, against +4.5 to +7.4 mV on the first drawn core, and k1 is
+0.593 to 0.655 against 0.49 to 0.54. The slice inputs carry 9.7 to 9.8 fF of wiring, short of the
+6 fF aimed at.
 
-DNL, INL and SNDR are open. The model's block simulations split the comparator errors: trip points
-before the latch 4.5 to 6.8 mV and latch offsets 4.6 to 11.6 mV (one sigma), each about twice the
-budget, and a middle slice with a higher k1 than the others. Two changes to the second stage (a shared
-common-mode resistor that takes the latch input pair out of triode, and longer loads that raise the
-gain at the strobe from about 1.6 to 2.0) brought the largest DNL from 1.172 to 0.625 LSB. The analysis
-and the attempts are in `doc/failures.rst`. A clean-clone run of `.ci/run` on the same day reproduced
-every figure exactly and took 217 CPU-minutes and 47 minutes on 8 cores, over the 200 CPU-minute aim.
-Every open item, with its figure and reason, is in `signoff/pending`.
+All four planted faults (`tests/faults/`) are aimed at rows that pass without them: the bias that
+never starts at the wakeup row, the bubble correction padded with 0 at the logic bench, second-stage
+amplifier 6 with its inputs swapped at the sndr row, and the switch drains that stop short of their
+bus at LVS.
+
+DNL and INL are open. Their random terms are unchanged by the redraw: trip points before the latch
+2.8 to 4.9 mV and latch offsets 4.6 to 11.6 mV one sigma in the model bench's block runs, with chain
+gains in place of 1.49 to 2.33. The analysis and the attempts are in `doc/failures.rst`. Every open
+item, with its figure and reason, is in `signoff/pending`.
 
 ## Use
 
@@ -110,7 +125,7 @@ the datasheet's curves from the folders of the last `make signoff` (it installs 
 | Folder | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit a block; `leoci_analog.spice` is the top level of the analog blocks |
-| layout/ | the Magic script that draws `leoci_frontend`, and the scripts that mark its resistors and draw its picture |
+| layout/ | the Magic script that draws `leoci_frontend`, and the scripts that mark its resistors, draw its picture and report the wiring capacitance of its extraction (`python3 layout/wiring.py build/extracted/leoci_frontend.spice` after `signoff extract signoff/frontend.toml`) |
 | benches/ | ngspice testbenches, one a row of the specification, the block-simulation decks of the model, the model's and the logic's SystemVerilog benches, plus block benches and crossed corners in `blocks.toml` |
 | model/ | the real-number model |
 | rtl/ | the encoder |
