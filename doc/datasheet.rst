@@ -330,7 +330,7 @@ The chain's small-signal figures at the strobe instant (bench ``stability``, ext
      - 172 ps
 
 Long records on the model in the same state (``make model-records``, typical, three mismatch
-samples, 2026-12-20): a 16384-point spectrum at 118.96 MHz gives 23.13, 23.16 and 24.21 dB, and a
+samples, 2026-12-20, on the first drawn front end and not repeated on the tiled core): a 16384-point spectrum at 118.96 MHz gives 23.13, 23.16 and 24.21 dB, and a
 two-way ramp in 1/64 LSB steps gives a DNL of 0.381, 0.347 and 0.291 LSB and an INL of 0.454, 0.306
 and 0.212 LSB, with no missing code. Because its latch offsets come from a latch deck with latches
 of its own, its linearity with mismatch is a sample of the same statistics rather than that of the

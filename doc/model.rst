@@ -180,7 +180,8 @@ Long records
 Records too long for CI run on the model from ``make model-records``, which runs the bench
 ``model_records`` of ``benches/blocks.toml``: the block simulations at one corner and sample, then a
 16384-point spectrum (7799 cycles, 118.96 MHz) and a two-way ramp in steps of 1/64 LSB. Its results
-at typical with three mismatch samples (2026-12-20, the circuit of the datasheet) are below. They come
+at typical with three mismatch samples (2026-12-20, on the first drawn front end, not repeated on the
+tiled core) are below. They come
 from the model in the state described under Parameters, on typed-in defaults and without noise.
 
 .. list-table::
