@@ -236,8 +236,8 @@ proc cu1_half {} {
     V via5 $dc $yc 0.62 0.62
     V via4 $dc $yc 0.3 0.3
     R metal4 [expr {$dc - 0.15}] [expr {$ya + 4.85}] [expr {$dc + 0.15}] [expr {$yc + 0.15}]
-    # the riser passes between the lower units; a stub of equal length between the upper units gives all four
-    # the same coupling to the gate, which would otherwise move the slice's level
+    # the riser passes between the lower units; a stub between the upper units, on under the ring, gives all four
+    # nearly the same coupling to the gate, which would otherwise move the slice's level
     R metal4 [expr {$dc - 0.15}] $yc [expr {$dc + 0.15}] [expr {$yc + 9.8}]
 }
 
