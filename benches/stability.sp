@@ -134,13 +134,13 @@ XDCN4 dgn dbn cap_cmim w=2.4u l=2.4u
 XDSN dbn vdda vinn 0 sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=10.8u pd=10.8u
 XDA vdda 0 vbn dgp dgn dop don 0 leoci_fe_amp
 
-* wiring of a drawn slice, from the extracted front end (about 9 ff on each input, 38 ff on each output)
-CWFGP fgp 0 9f
-CWFGN fgn 0 9f
+* wiring of a drawn slice, from the extracted front end (9.7 to 9.8 ff on each input, 38 ff on each middle output)
+CWFGP fgp 0 9.8f
+CWFGN fgn 0 9.8f
 CWFOP fop 0 38f
 CWFON fon 0 38f
-CWDGP dgp 0 9f
-CWDGN dgn 0 9f
+CWDGP dgp 0 9.8f
+CWDGN dgn 0 9.8f
 CWDOP dop 0 38f
 CWDON don 0 38f
 

@@ -52,7 +52,8 @@ signoff/leoci.toml``.
      - risk, a row that cannot fail
      - The input is held far from the target code until power-down and stepped to mid-step while powered down.
        The time runs from power-down release to the last wrong code. A planted fault keeps the bias from starting.
-     - wakeup row (bench ``wakeup``) and the ``bias_no_start`` fault
+     - wakeup row (bench ``wakeup``); the ``bias_no_start`` fault failed it (40.3 to 60.0 ns) while it
+       was aimed there, and is now aimed at the bias_startup row (finding 30)
    * - 6
      - About 50 tail gates of L = 0.5 um load VBN with about 1 pF, which a 40 uA bias needs 14 to 19 ns to
        charge before settling to 2%.
@@ -87,8 +88,9 @@ signoff/leoci.toml``.
    * - 11
      - A circuit fault aimed at a ramp row reruns nine 1 us ramps, which brings CI to about 240 CPU-minutes.
      - risk to the CI time limit
-     - Circuit faults are aimed at the codes and wakeup benches. The ramp's CPU time is measured at slow_cold
-       before its step is fixed.
+     - Circuit faults are aimed at rows of one short run each (the bias_startup row and the model's
+       sndr_nominal row since finding 30). The ramp's CPU time is measured at slow_cold before its step
+       is fixed.
      - CI run time, recorded with each change
    * - 12
      - The switch gates, six phase lines and tapered drivers switch about 1.7 pF a cycle, 0.6 mW rather than

@@ -392,6 +392,25 @@ From ``ps`` during the runs, which shared the 8 cores with about ten other simul
 reference took about 53 CPU-minutes each over 69 minutes, and the ramp of the clean-clone run about
 26 CPU-minutes over 33 minutes for 274 conversions (about 23 for the 242 of the reference).
 
+Trapezoidal integration on the tiled core
+-----------------------------------------
+
+A profile of a short ramp on the tiled core at typical had trapezoidal integration taking 0.71 of
+the time of gear. It was tried on the short two-way ramp over transitions 5 to 7
+(``benches/ramp_short.sp`` with ``.option method=trap`` added, 72 conversions, two mismatch samples
+at slow_cold and at fast_hot, ``signoff sim`` on 2026-12-21, extracted front end). Each run took 208
+to 216 s against 279 to 300 s for gear, but three of the four failed. At slow_cold both runs stopped
+the co-simulated encoder 12 and 14 times with "time reversal ... in Icarus Shim VPI": ngspice
+stepped back behind a time that Icarus had already reached, about 7 ps at a time and 0.4 ns after a
+capture edge. At fast_hot sample 2 ngspice stopped with "timestep too small" at 111 ns. signoff
+voids a run that prints an ngspice error, and a step back across a capture edge could change a code.
+
+Fix: none. The converter benches keep gear with trtol 7, which the same short ramp puts within one
+combined step of the gear, trtol 1, reltol 1e-4 reference at both corners (CI cost notes). Three
+more settings were timed on the same ramp at fast_hot, sample 1, and changed nothing: a 1 ns
+maximum step (11823 timepoints against 12420, but 49636 Newton iterations against 46338),
+``bypass=1`` and ``maxord=3`` (both with exactly the iterations and timepoints of the plain run).
+
 Latch input pair in triode
 --------------------------
 

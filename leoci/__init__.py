@@ -3,6 +3,7 @@ from .linearity import (
     LSB,
     average_width,
     code_errors,
+    crossed_levels,
     differential_nonlinearity,
     ideal_levels,
     integral_nonlinearity,

@@ -10,35 +10,53 @@ def ideal_levels():
     return (np.arange(1, CODES) - CODES // 2) * LSB
 
 
-def transition_levels(inputs, codes):
+def _sorted_boundaries(inputs, codes):
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes)
     if len(inputs) < 2:
         raise RecordError("too few conversions for transition levels")
     order = np.argsort(inputs, kind="stable")
     ordered = inputs[order]
-    ordered_codes = codes[order]
 
     # a boundary b puts samples [0, b) below the level; only boundaries between distinct inputs count
     interior = np.flatnonzero(ordered[1:] > ordered[:-1]) + 1
     if not interior.size:
         raise RecordError("the input never changes")
     midpoints = (ordered[interior - 1] + ordered[interior]) / 2
+    return codes[order], interior, midpoints
 
+
+def _level(ordered_codes, interior, midpoints, k):
+    """Transition k's level, or None where the ramp does not cross it cleanly."""
+    above = ordered_codes >= k
+    high_below = np.concatenate(([0], np.cumsum(above)))
+    low_above = np.concatenate((np.cumsum(~above[::-1])[::-1], [0]))
+    misclassified = high_below + low_above
+    best = misclassified[interior].min()
+    if min(misclassified[0], misclassified[-1]) <= best:
+        return None
+
+    # equally good boundaries are averaged, so a noisy stretch gives its centre
+    ties = np.flatnonzero(misclassified[interior] == best)
+    return (midpoints[ties[0]] + midpoints[ties[-1]]) / 2
+
+
+def transition_levels(inputs, codes):
+    boundaries = _sorted_boundaries(inputs, codes)
     levels = []
     for k in range(1, CODES):
-        above = ordered_codes >= k
-        high_below = np.concatenate(([0], np.cumsum(above)))
-        low_above = np.concatenate((np.cumsum(~above[::-1])[::-1], [0]))
-        misclassified = high_below + low_above
-        best = misclassified[interior].min()
-        if min(misclassified[0], misclassified[-1]) <= best:
+        level = _level(*boundaries, k)
+        if level is None:
             raise RecordError(f"the ramp does not cross transition {k} cleanly")
-
-        # equally good boundaries are averaged, so a noisy stretch gives its centre
-        ties = np.flatnonzero(misclassified[interior] == best)
-        levels.append((midpoints[ties[0]] + midpoints[ties[-1]]) / 2)
+        levels.append(level)
     return np.array(levels)
+
+
+def crossed_levels(inputs, codes):
+    """{k: level} of the transitions that a ramp over part of the range crosses cleanly."""
+    boundaries = _sorted_boundaries(inputs, codes)
+    found = {k: _level(*boundaries, k) for k in range(1, CODES)}
+    return {k: level for k, level in found.items() if level is not None}
 
 
 def average_width(levels):

@@ -8,6 +8,7 @@ import numpy as np
 from .linearity import (
     LSB,
     code_errors,
+    crossed_levels,
     differential_nonlinearity,
     integral_nonlinearity,
     largest_magnitude,
@@ -82,12 +83,25 @@ def two_way_ramp_figures(found):
     return figures
 
 
+def short_ramp_figures(found):
+    """Levels of the transitions that a ramp over part of the range crosses, both passes together."""
+    _check_length(found)
+    levels = crossed_levels(found.inputs, found.codes)
+    if not levels:
+        raise RecordError("the ramp crosses no transition cleanly")
+    figures = {"transitions": len(levels)}
+    for k, level in levels.items():
+        figures[f"t{k:02d}_mv"] = 1e3 * level
+    return figures
+
+
 def wakeup_figures(record, release, code, supply=None):
     delay, settled = wakeup_time(record, release, code, supply)
     return {"wakeup_ns": 1e9 * delay, "wakeup_settled": int(settled)}
 
 
-MEASUREMENTS = {"codes": codes_figures, "ramp": ramp_figures, "two_way_ramp": two_way_ramp_figures}
+MEASUREMENTS = {"codes": codes_figures, "ramp": ramp_figures, "two_way_ramp": two_way_ramp_figures,
+                "short_ramp": short_ramp_figures}
 
 
 def main(arguments=None):

@@ -14,6 +14,7 @@ from leoci import (
     clock_edges,
     code_errors,
     conversions,
+    crossed_levels,
     differential_nonlinearity,
     gray_to_binary,
     ideal_levels,
@@ -27,7 +28,7 @@ from leoci import (
     split_passes,
     transition_levels,
 )
-from leoci.post import codes_figures, ramp_figures, two_way_ramp_figures
+from leoci.post import codes_figures, ramp_figures, short_ramp_figures, two_way_ramp_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -305,6 +306,55 @@ def test_ramp_must_cross_both_ends():
         transition_levels(low, codes)
 
 
+def test_crossed_levels_of_a_partial_ramp():
+    levels = ideal_levels() + np.array([0, 0, 0, 0, 3, -2, 1, 0, 0, 0, 0, 0, 0, 0, 0]) * STEP
+    inputs = staircase(-0.2, 0.0)
+    found = crossed_levels(inputs, quantize(inputs, levels))
+    assert sorted(found) == [5, 6, 7]
+    np.testing.assert_allclose([found[k] for k in (5, 6, 7)], levels[4:7], atol=1e-12)
+
+    # shuffled, and the other way round
+    shuffled = np.random.default_rng(5).permutation(len(inputs))
+    again = crossed_levels(inputs[shuffled], quantize(inputs, levels)[shuffled])
+    assert again == found
+    down = inputs[::-1]
+    assert crossed_levels(down, quantize(down, levels)) == found
+
+
+def test_crossed_levels_leave_out_a_transition_at_the_edge():
+    levels = ideal_levels()
+    inputs = staircase(-0.2, -0.05)
+    assert set(crossed_levels(inputs, quantize(inputs, levels))) == {5, 6}
+
+    # one conversion past the level is enough
+    inputs = staircase(-0.2, -0.05 + STEP)
+    found = crossed_levels(inputs, quantize(inputs, levels))
+    assert set(found) == {5, 6, 7} and found[7] == pytest.approx(-0.05)
+
+
+def test_short_ramp_figures_and_command(tmp_path):
+    levels = ideal_levels()
+    levels[5] += 2 * STEP
+    inputs = staircase(-0.2, 0.0)
+    found = conversions(synthesize(inputs, quantize(inputs, levels)))
+    result = short_ramp_figures(found)
+    assert result["transitions"] == 3
+    assert result["t06_mv"] == pytest.approx(1e3 * levels[5])
+    assert result["t05_mv"] == pytest.approx(-150.0) and result["t07_mv"] == pytest.approx(-50.0)
+    assert "t08_mv" not in result
+
+    write_record(tmp_path / "short.txt", synthesize(inputs, quantize(inputs, levels)))
+    done = run_post("short_ramp", "short.txt", folder=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == pytest.approx(result)
+
+    flat = staircase(-0.09, -0.055, STEP / 4)
+    write_record(tmp_path / "flat.txt", synthesize(flat, quantize(flat, levels)))
+    done = run_post("short_ramp", "flat.txt", folder=tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+    assert done.stderr.strip() == "error: the ramp crosses no transition cleanly"
+
+
 # linearity figures
 
 def test_dnl_worst_positive_first_and_negative_last():
@@ -528,7 +578,7 @@ def test_ramp_command(tmp_path):
     assert result["t15_mv"] == pytest.approx(350.0)
 
 
-@pytest.mark.parametrize("measurement", ["codes", "ramp", "two_way_ramp"])
+@pytest.mark.parametrize("measurement", ["codes", "ramp", "two_way_ramp", "short_ramp"])
 def test_commands_fail_cleanly(tmp_path, measurement):
     cases = [CASES / "garbled.txt", CASES / "short.txt", tmp_path / "absent.txt"]
     for case in cases:

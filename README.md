@@ -78,10 +78,11 @@ latch lies within 1.76 mV of its level, against +4.5 to +7.4 mV on the first dra
 0.593 to 0.655 against 0.49 to 0.54. The slice inputs carry 9.7 to 9.8 fF of wiring, short of the
 6 fF aimed at.
 
-All four planted faults (`tests/faults/`) are aimed at rows that pass without them: the bias that
-never starts at the wakeup row, the bubble correction padded with 0 at the logic bench, second-stage
-amplifier 6 with its inputs swapped at the sndr row, and the switch drains that stop short of their
-bus at LVS.
+All four planted faults (`tests/faults/`) are aimed at rows that pass without them and that one
+short run decides: the bias that never starts at the bias_startup row, the bubble correction padded
+with 0 at the logic bench, second-stage amplifier 6 with its inputs swapped at the sndr_nominal row
+(the model's SNDR at typical without mismatch), and the switch drains that stop short of their bus
+at LVS.
 
 DNL and INL are open. Their random terms are unchanged by the redraw: trip points before the latch
 2.8 to 4.9 mV and latch offsets 4.6 to 11.6 mV one sigma in the model bench's block runs, with chain
