@@ -51,6 +51,99 @@ cell alone at three corners, under a minute each) and ``s2_inputs_swapped`` at `
 model run at typical without mismatch). Aimed at the wakeup and sndr rows they reran twelve
 converter runs, nine of them model benches, for 33 minutes.
 
+Cost of each bench
+------------------
+
+The clean-clone run of ``.ci/run`` on 4d02634 (2026-12-21, empty HOME, the machine otherwise idle)
+took 53.2 minutes (3191 s) and 299.2 CPU-minutes (297.5 user, 1.7 system) on 8 cores: the spec check
+of the converter 2903 s, its faults 264 s, and the tests, the layout and ``signoff/frontend.toml``
+under a minute together. The review's clean-clone run of 797698e took 98.5 minutes and 449.8
+CPU-minutes. Run-minutes are read from the first and last file of each run folder. With at most
+eight runs on 8 cores they are CPU-minutes within a few percent, while the earlier run shared its
+cores and gives upper bounds only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs before
+     - Runs now
+     - Minutes a run at typical
+     - Run-minutes before
+     - Run-minutes now
+     - Share now
+   * - ramp
+     - 9
+     - 9
+     - 18.2 to 18.6
+     - 278
+     - 172.1
+     - 58%
+   * - sndr
+     - 9, and 9 more for its fault
+     - 10, and 1 more for its fault
+     - 5.1 to 5.8
+     - 59, and the fault about 27 minutes of wall time, two runs at a time
+     - 50.2, and 4.4 for the fault
+     - 17%
+   * - agreement
+     - 1
+     - 1
+     - 23.4 (3.9 of block runs, then a ramp)
+     - under 43 with ramp_350
+     - 23.4
+     - 8%
+   * - ramp_350
+     - 1
+     - 1
+     - 16.6
+     - under 43 with agreement
+     - 16.6
+     - 6%
+   * - codes
+     - 3
+     - 3
+     - 5.0
+     - 35
+     - 14.4
+     - 5%
+   * - wakeup
+     - 3, and 3 more for its fault
+     - 3
+     - 2.3
+     - 9, and the fault's
+     - 7.1
+     - 2%
+   * - power, powerdown, input_cap, stability
+     - 8
+     - 8
+     - 3.7, 0.7, 0.1, 1.2
+     - under 20
+     - 8.4
+     - 3%
+   * - startup, logic, flow
+     - 5, and 1 more for the logic fault
+     - 5, and 4 more for the bias and logic faults
+     - 0.2, 0.1, 1.4
+     - under 20
+     - 2.2, and under 1 for the faults
+     - 1%
+
+Minutes a run at typical are those of the same run, eight runs at a time. Alone, one run costs about a
+tenth less: the short ramp of the next section took 262 CPU-seconds alone and 291 to 305 CPU-seconds
+with eight copies running at once (fast_hot, sample 1, 2026-12-21). Before this change the same benches
+at typical took 5.6 (codes), 18.4 to 19.2 (ramp), 4.7 to 4.9 (sndr), 22.7 (agreement), 1.8 (wakeup),
+3.6 (power) and 1.4 minutes (stability), four to ten runs at a time (``signoff sim`` on the circuit of
+797698e, 2026-12-21). The circuits are the same. The faults' reruns account for about 50 of the 150
+CPU-minutes saved. The rest is a slower spec check in the earlier run, 3880 s against 2903 s now for
+the same runs and one more; nothing recorded of that run says why.
+
+The spec check's last runs were agreement (25.0 to 48.4 minutes into the check) and ramp_350 (30.5
+to 47.1). Queued first, the same runs would have ended the check at about the total run-minutes over
+eight cores, about 37 minutes. The eleven ramps (nine for the linearity rows, ramp_350 and the one
+in agreement) are 11 of the 40 runs and 70% of the CPU time, and a 2-core machine would need about
+100 minutes for them alone.
+
 Integration settings of the ramp
 --------------------------------
 
@@ -91,7 +184,7 @@ together:
      - -201.53, -157.81, -89.06, -51.56
      - 0
 
-Every level lies within one step of the combined grid (1/16 LSB, 3.125 mV) of the reference. A short
-ramp took 279 to 300 s with these settings and 600 to 661 s with the reference, four runs at a time.
-Trapezoidal integration was faster but failed in three of its four runs (design failures,
-Trapezoidal integration on the tiled core), so the ramps keep gear.
+Every level lies within one step of the combined grid (1/16 LSB, 3.125 mV) of the reference. With the
+eight runs at once a short ramp took 5.3 to 5.6 minutes with these settings and 10.8 to 11.7 minutes
+with the reference. Trapezoidal integration was faster but failed in three of its four runs (design
+failures, Trapezoidal integration on the tiled core), so the ramps keep gear.

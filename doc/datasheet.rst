@@ -129,15 +129,13 @@ falling CLK edge after its release.
 Performance
 -----------
 
-Every converter figure below comes from ``signoff sim signoff/leoci.toml`` runs of every row's bench
-on 2026-12-20 on this circuit, and the drawn core's own row from ``signoff run
-signoff/frontend.toml`` on the same day. The logic rows are those of the last whole run, since the
-logic did not change. The source says
-what was simulated: transistors with the front end from its extraction and the other analog blocks
-from their schematics with junction areas and estimated wire loads, the real-number model in the
-state described below the table, or the logic alone. Rows with samples were run with three fixed-seed
-mismatch samples at each corner. The margin is the distance to the limit on the side that passes,
-negative where the row is missed.
+Every figure below comes from the clean-clone run of ``.ci/run`` on 4d02634 (2026-12-21), which ran
+``signoff run`` on ``signoff/leoci.toml`` and on ``signoff/frontend.toml``. The source says what was
+simulated: transistors with the front end from its extraction and the other analog blocks from their
+schematics with junction areas and estimated wire loads, the real-number model in the state described
+below the table, or the logic alone. Rows with samples were run with three fixed-seed mismatch samples
+at each corner. The margin is the distance to the limit on the side that passes, negative where the row
+is missed.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +176,12 @@ negative where the row is missed.
      - fast_hot, sample 3
      - 0.11 dB, on the model as it stands
      - model
+   * - SNDR at 119 MHz, typical without mismatch (project row)
+     - 23 dB
+     - 24.20 dB
+     - typical
+     - 1.20 dB
+     - model
    * - model against transistors, transition levels
      - 0.15 LSB
      - 0.125 LSB
@@ -216,9 +220,9 @@ negative where the row is missed.
      - extracted layout
    * - front-end phase margin
      - 60 deg
-     - 106.5 deg
+     - 106.4 deg
      - fast_hot
-     - 46.5 deg
+     - 46.4 deg
      - transistors, extracted wiring loads
    * - second-stage phase margin
      - 60 deg

@@ -229,3 +229,38 @@ the numbers are those of the plan's review table.
        units in one column with the pin on its strap, 2.6 fF of wiring on every SPk and SNk against
        6.3 fF before. The second stage's load drop is not changed here.
      - row ``k1`` at every corner (bench ``stability``), chain gains printed by bench ``sndr``
+
+Review of the tiled front end
+-----------------------------
+
+The tiled front end was read with one whole clean-clone run of the sign-off on what landed
+(797698e, 2026-12-21), and a short ramp was profiled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - CI took 98.5 of its 120 minutes and 449.8 CPU-minutes on 8 cores. The nine extracted ramps
+       were two thirds of the spec check, ramp_350 and the agreement ramp started last, and the faults
+       then reran sndr in nine samples and wakeup at three corners for 33 minutes. A conversion costs
+       167 timepoints and about 650 Newton iterations, 90% of the time in the 731 MOS, and the
+       in-place comparator search of the offset work would add about 100 conversions to each model
+       bench.
+     - risk to every landing
+     - Each circuit fault is aimed at a row of one short run: ``bias_no_start`` at bias_startup and
+       ``s2_inputs_swapped`` at the new model row sndr_nominal (typical, no mismatch). signoff queues
+       runs in the order of the locked rows, so the project cannot start agreement and ramp_350
+       first. Trapezoidal integration failed on the short ramp (co-simulation time reversals at
+       slow_cold, timestep too small at fast_hot), and a 1 ns maximum step, ``bypass=1`` and
+       ``maxord=3`` gained nothing, so the ramps keep gear with trtol 7, which the short ramp puts
+       within one combined step of the trtol 1, reltol 1e-4 reference. Nothing is measured more
+       coarsely.
+     - clean-clone ``.ci/run`` of 4d02634: 53.2 minutes and 299.2 CPU-minutes, every fault caught;
+       benches ``ramp_short`` and ``ramp_short_reference`` in ``benches/blocks.toml``; the CI cost
+       notes

@@ -398,18 +398,21 @@ Trapezoidal integration on the tiled core
 A profile of a short ramp on the tiled core at typical had trapezoidal integration taking 0.71 of
 the time of gear. It was tried on the short two-way ramp over transitions 5 to 7
 (``benches/ramp_short.sp`` with ``.option method=trap`` added, 72 conversions, two mismatch samples
-at slow_cold and at fast_hot, ``signoff sim`` on 2026-12-21, extracted front end). Each run took 208
-to 216 s against 279 to 300 s for gear, but three of the four failed. At slow_cold both runs stopped
-the co-simulated encoder 12 and 14 times with "time reversal ... in Icarus Shim VPI": ngspice
-stepped back behind a time that Icarus had already reached, about 7 ps at a time and 0.4 ns after a
-capture edge. At fast_hot sample 2 ngspice stopped with "timestep too small" at 111 ns. signoff
-voids a run that prints an ngspice error, and a step back across a capture edge could change a code.
+at slow_cold and at fast_hot, extracted front end), in a scratch configuration run by ``signoff sim``
+beside the same ramp with gear on 2026-12-21. Each run took 208 to 216 s against 279 to 300 s for
+gear, but three of the four failed. At slow_cold both runs printed
+"time reversal ... in Icarus Shim VPI" (14 and 12 lines): ngspice stepped back behind a time that
+the co-simulated encoder had already reached, about 7 ps at a time and about 0.44 ns after a falling
+CLK edge. At fast_hot sample 2 ngspice stopped with "timestep too small" at 111 ns. signoff voids a
+run that prints an ngspice error, and a step back across a capture edge could change a code. The one
+run that finished, fast_hot sample 1, gave the reference's four levels.
 
 Fix: none. The converter benches keep gear with trtol 7, which the same short ramp puts within one
-combined step of the gear, trtol 1, reltol 1e-4 reference at both corners (CI cost notes). Three
-more settings were timed on the same ramp at fast_hot, sample 1, and changed nothing: a 1 ns
-maximum step (11823 timepoints against 12420, but 49636 Newton iterations against 46338),
-``bypass=1`` and ``maxord=3`` (both with exactly the iterations and timepoints of the plain run).
+combined step of the gear, trtol 1, reltol 1e-4 reference at both corners (CI cost notes,
+Integration settings of the ramp). Three more settings were timed on the same ramp at fast_hot,
+sample 1, and changed nothing: a 1 ns maximum step (11823 timepoints against 12420, but 49636 Newton
+iterations against 46338), ``bypass=1`` and ``maxord=3`` (both with exactly the iterations and
+timepoints of the plain run).
 
 Latch input pair in triode
 --------------------------

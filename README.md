@@ -27,23 +27,23 @@ and gains with no noise (see Results). The reference manual is `doc/datasheet.rs
 
 ## Results
 
-Every converter figure below comes from `signoff sim signoff/leoci.toml` runs of every row's bench on
-2026-12-20 on this circuit (rows with samples with three fixed-seed mismatch samples at each corner),
-and the drawn core's rows from `signoff run signoff/frontend.toml` (SIGNOFF PASS) on the same day. The
-logic rows are those of the last whole run, since the logic did not change. The converter benches
-simulate every analog block as transistors, the front end from its extracted layout and the other
-blocks from their schematics with junction areas and estimated wire loads. SNDR comes from the
-real-number model, which reads the comparators' trip points and chain gains, the latch offsets and the
-transfers of the two amplifier stages from block simulations at the same corner and mismatch sample.
+Every figure below comes from the clean-clone run of `.ci/run` on 4d02634 (2026-12-21): `signoff run
+signoff/leoci.toml` (SIGNOFF OPEN, dnl and inl pending, every fault caught) with three fixed-seed
+mismatch samples at each corner for the rows with samples, and `signoff run signoff/frontend.toml`
+(SIGNOFF PASS). That run took 53.2 minutes and 299.2 CPU-minutes on 8 cores (`doc/ci.rst`). The
+converter benches simulate every analog block as transistors, the front end from its extracted layout
+and the other blocks from their schematics with junction areas and estimated wire loads. SNDR comes from
+the real-number model, which reads the comparators' trip points and chain gains, the latch offsets and
+the transfers of the two amplifier stages from block simulations at the same corner and mismatch sample.
 Its twelve scalar parameters (the four delays, `wake_ns`, `tau_in_ps`, `k1`, `a1`, `k2`, `a2` and the
-two noise figures) are not loaded. Icarus 13 compiles the `case` on the parameter name but runs only
-its first branch, printing "VVP ERROR: %cmp/u operand width mismatch" and exiting 0, so every scalar
-of the parameter file is written into `sample_delay_ps` and the other eleven keep their typed-in
-defaults. The model therefore runs on typed-in defaults with no noise. Its latch offsets come from a
-deck of fifteen latches of its own, driven through a typed-in 3.4 kOhm source, and not from the
-converter's latches. Every model figure below comes from the model in this state, so the sndr row's
-pass does not yet stand for the converter. The margin is the distance to the limit on the side that
-passes, negative when the row is missed.
+two noise figures) are not loaded. Icarus 13 compiles the `case` on the parameter name but runs only its
+first branch, printing "VVP ERROR: %cmp/u operand width mismatch" and exiting 0, so every scalar of the
+parameter file is written into `sample_delay_ps` and the other eleven keep their typed-in defaults. The
+model therefore runs on typed-in defaults with no noise. Its latch offsets come from a deck of fifteen
+latches of its own, driven through a typed-in 3.4 kOhm source, and not from the converter's latches.
+Every model figure below comes from the model in this state, so the sndr and sndr_nominal rows' passes
+do not yet stand for the converter. The margin is the distance to the limit on the side that passes,
+negative when the row is missed.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -53,13 +53,14 @@ passes, negative when the row is missed.
 | inl | 0.5 LSB | 0.667 LSB | slow_cold, sample 2 | -0.167 LSB | unmet, pending |
 | missing_codes | 0 | 0 | every sample | 0 | met |
 | sndr (model, see above) | 23 dB | 23.11 dB | fast_hot, sample 3 | 0.11 dB | met on the model as it stands |
+| sndr_nominal (project row, model) | 23 dB | 24.20 dB | typical, no mismatch | 1.20 dB | met on the model as it stands |
 | model_agreement | 0.15 LSB | 0.125 LSB | typical | 0.025 LSB | met |
 | memory (project row) | every transition within one step | met in all 9 samples, largest difference 0.067 LSB | slow_cold | 0.058 LSB to the 0.125 LSB step | met |
 | wakeup | 40 ns | 12.46 ns | slow_cold | 27.5 ns | met |
 | power | 4.5 mW | 3.13 mW | typical | 1.37 mW | met |
 | powerdown_current | 5 uA | 1.82 uA | fast_hot | 3.18 uA | met |
 | input_capacitance | 350 fF | 334.2 fF | slow_cold | 15.8 fF | met, extracted |
-| fe_phase_margin | 60 deg | 106.5 deg | fast_hot | 46.5 deg | met |
+| fe_phase_margin | 60 deg | 106.4 deg | fast_hot | 46.4 deg | met |
 | s2_phase_margin | 60 deg | 103.1 deg | fast_hot | 43.1 deg | met |
 | bias_startup | 20 ns | 6.07 ns | slow_cold | 13.9 ns | met |
 | k1 (project row) | at least 0.59 | 0.593 | fast_hot | 0.003 | met, extracted |
@@ -116,7 +117,8 @@ The model benches (`sndr`, `agreement`) and the logic benches (`logic`, `flow`) 
 `signoff/leoci.toml`, so `signoff sim signoff/leoci.toml sndr --corner typical` runs the block
 simulations and the model at one corner, and `benches/logic.sh` and `flow/run.sh` also run on their own.
 The model and its use are described in `doc/model.rst`. Block benches that are no row (clock generator,
-latch, latch offset, the accuracy reference of the ramp, the long model records) and six crossed corners
+latch, latch offset, the accuracy reference of the ramp, the short ramp that checks the ramp's
+integration settings against its own reference, the long model records) and six crossed corners
 are in `benches/blocks.toml`, for example `signoff sim benches/blocks.toml latch --corner slow_hot`.
 `make model-records CORNER=typical` runs the long model records, and `make figures RUN="name"` redraws
 the datasheet's curves from the folders of the last `make signoff` (it installs matplotlib).
@@ -134,4 +136,4 @@ the datasheet's curves from the folders of the last `make signoff` (it installs 
 | leoci/ | Python measurement package: Gray decoding, transition levels, DNL, INL, missing codes, code errors, wake-up time, SNDR, and the model benches' drivers |
 | signoff/ | the sign-off configurations (converter and drawn front end), the locked limits and the pending list |
 | tests/ | tests of the measurement package, their cases, and the planted faults |
-| doc/ | datasheet, model, logic and flow, design notes of the blocks and the layout, crossed corners, design review and design failures, and the script that draws the curves |
+| doc/ | datasheet, model, logic and flow, design notes of the blocks and the layout, crossed corners, CI cost, design review and design failures, and the script that draws the curves |
