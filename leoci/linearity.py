@@ -41,22 +41,19 @@ def _level(ordered_codes, interior, midpoints, k):
     return (midpoints[ties[0]] + midpoints[ties[-1]]) / 2
 
 
-def transition_levels(inputs, codes):
-    boundaries = _sorted_boundaries(inputs, codes)
-    levels = []
-    for k in range(1, CODES):
-        level = _level(*boundaries, k)
-        if level is None:
-            raise RecordError(f"the ramp does not cross transition {k} cleanly")
-        levels.append(level)
-    return np.array(levels)
-
-
 def crossed_levels(inputs, codes):
     """{k: level} of the transitions that a ramp over part of the range crosses cleanly."""
     boundaries = _sorted_boundaries(inputs, codes)
     found = {k: _level(*boundaries, k) for k in range(1, CODES)}
     return {k: level for k, level in found.items() if level is not None}
+
+
+def transition_levels(inputs, codes):
+    found = crossed_levels(inputs, codes)
+    for k in range(1, CODES):
+        if k not in found:
+            raise RecordError(f"the ramp does not cross transition {k} cleanly")
+    return np.array([found[k] for k in range(1, CODES)])
 
 
 def average_width(levels):
