@@ -57,7 +57,9 @@ Cost of each bench
 The clean-clone run of ``.ci/run`` on 4d02634 (2026-12-21, empty HOME, the machine otherwise idle)
 took 53.2 minutes (3191 s) and 299.2 CPU-minutes (297.5 user, 1.7 system) on 8 cores: the spec check
 of the converter 2903 s, its faults 264 s, and the tests, the layout and ``signoff/frontend.toml``
-under a minute together. The review's clean-clone run of 797698e took 98.5 minutes and 449.8
+under a minute together. A second clean-clone run on 9473238, which differs only in how the
+level search is written, gave the same figures in 49.3 minutes and 284.9 CPU-minutes, so the spread
+between two runs is about 5%. The review's clean-clone run of 797698e took 98.5 minutes and 449.8
 CPU-minutes. Run-minutes are read from the first and last file of each run folder. With at most
 eight runs on 8 cores they are CPU-minutes within a few percent, while the earlier run shared its
 cores and gives upper bounds only.

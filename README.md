@@ -30,20 +30,21 @@ and gains with no noise (see Results). The reference manual is `doc/datasheet.rs
 Every figure below comes from the clean-clone run of `.ci/run` on 4d02634 (2026-12-21): `signoff run
 signoff/leoci.toml` (SIGNOFF OPEN, dnl and inl pending, every fault caught) with three fixed-seed
 mismatch samples at each corner for the rows with samples, and `signoff run signoff/frontend.toml`
-(SIGNOFF PASS). That run took 53.2 minutes and 299.2 CPU-minutes on 8 cores (`doc/ci.rst`). The
-converter benches simulate every analog block as transistors, the front end from its extracted layout
-and the other blocks from their schematics with junction areas and estimated wire loads. SNDR comes from
-the real-number model, which reads the comparators' trip points and chain gains, the latch offsets and
-the transfers of the two amplifier stages from block simulations at the same corner and mismatch sample.
-Its twelve scalar parameters (the four delays, `wake_ns`, `tau_in_ps`, `k1`, `a1`, `k2`, `a2` and the
-two noise figures) are not loaded. Icarus 13 compiles the `case` on the parameter name but runs only its
-first branch, printing "VVP ERROR: %cmp/u operand width mismatch" and exiting 0, so every scalar of the
-parameter file is written into `sample_delay_ps` and the other eleven keep their typed-in defaults. The
-model therefore runs on typed-in defaults with no noise. Its latch offsets come from a deck of fifteen
-latches of its own, driven through a typed-in 3.4 kOhm source, and not from the converter's latches.
-Every model figure below comes from the model in this state, so the sndr and sndr_nominal rows' passes
-do not yet stand for the converter. The margin is the distance to the limit on the side that passes,
-negative when the row is missed.
+(SIGNOFF PASS). That run took 53.2 minutes and 299.2 CPU-minutes on 8 cores (`doc/ci.rst`); the last
+clean-clone run, on 9473238 after a refactor of the level search, gave the same figures in 49.3 minutes
+and 284.9 CPU-minutes. The converter benches simulate every analog block as transistors, the front end
+from its extracted layout and the other blocks from their schematics with junction areas and estimated
+wire loads. SNDR comes from the real-number model, which reads the comparators' trip points and chain
+gains, the latch offsets and the transfers of the two amplifier stages from block simulations at the
+same corner and mismatch sample. Its twelve scalar parameters (the four delays, `wake_ns`, `tau_in_ps`,
+`k1`, `a1`, `k2`, `a2` and the two noise figures) are not loaded. Icarus 13 compiles the `case` on the
+parameter name but runs only its first branch, printing "VVP ERROR: %cmp/u operand width mismatch" and
+exiting 0, so every scalar of the parameter file is written into `sample_delay_ps` and the other eleven
+keep their typed-in defaults. The model therefore runs on typed-in defaults with no noise. Its latch
+offsets come from a deck of fifteen latches of its own, driven through a typed-in 3.4 kOhm source, and
+not from the converter's latches. Every model figure below comes from the model in this state, so the
+sndr and sndr_nominal rows' passes do not yet stand for the converter. The margin is the distance to the
+limit on the side that passes, negative when the row is missed.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
