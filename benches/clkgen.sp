@@ -17,7 +17,7 @@ xclkp2 clk clkbuf_mid vbench vbench sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2
 vpd pdsrc 0 pwl(0 0 41.5n 0 41.55n {vdd})
 rpd pdsrc pd 50
 
-xdut vdda 0 clk pd phi1 phi1e1b phi1e2b phi2 strobe strobeb clkd leoci_clkgen
+xdut vdda 0 clk pd phi1 phi1e1b phi1e2b phi2 phi2d strobe strobeb clkd leoci_clkgen
 
 * converter loads
 * each phase drives the switch devices themselves, channels held at the levels they see in the
@@ -45,13 +45,18 @@ xphi2_swp refp phi2 refp 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=20 as=0.75p ad=0.7
 xphi2_swn refn phi2 refn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=20 as=0.15p ad=0.15p ps=1.70u pd=1.70u
 cwire_phi2 phi2 0 40f
 
+* latch equalizers, 15 latches
+vdiode diode 0 0.6
+xphi2d_sw diode phi2d diode vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=15 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cwire_phi2d phi2d 0 30f
+
 * latch reset devices, 15 latches
 xstrobeb_sw 0 strobeb 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=30 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cwire_strobeb strobeb 0 30f
 
 cwire_clkd clkd 0 10f
 
-.save v(clk) v(pd) v(phi1) v(phi2) v(phi1e1b) v(phi1e2b) v(strobe) v(strobeb) v(clkd) i(vdda)
+.save v(clk) v(pd) v(phi1) v(phi2) v(phi2d) v(phi1e1b) v(phi1e2b) v(strobe) v(strobeb) v(clkd) i(vdda)
 .tran 2p 64n
 
 * phase edges after 30 ns, the end of one phi1 and the start of the next
@@ -60,6 +65,7 @@ cwire_clkd clkd 0 10f
 .meas tran e1_e2_s trig v(phi1e1b) val='vdd/2' td=30n rise=1 targ v(phi1e2b) val='vdd/2' td=30n rise=1
 .meas tran e2_phi1_s trig v(phi1e2b) val='vdd/2' td=30n rise=1 targ v(phi1) val='vdd/2' td=30n fall=1
 .meas tran strobe_delay_s trig v(phi2) val='vdd/2' td=30n rise=1 targ v(strobe) val='vdd/2' td=30n rise=1
+.meas tran phi2d_delay_s trig v(phi2) val='vdd/2' td=30n rise=1 targ v(phi2d) val='vdd/2' td=30n rise=1
 .meas tran strobe_lead_s trig v(strobe) val='vdd/2' td=32n fall=1 targ v(phi1) val='vdd/2' td=32n rise=1
 
 * output edges, 10 to 90 percent
@@ -95,6 +101,7 @@ cwire_clkd clkd 0 10f
 .meas tran e1_e2_ps param='e1_e2_s*1e12'
 .meas tran e2_phi1_ps param='e2_phi1_s*1e12'
 .meas tran strobe_delay_ps param='strobe_delay_s*1e12'
+.meas tran phi2d_delay_ps param='phi2d_delay_s*1e12'
 .meas tran strobe_lead_ps param='strobe_lead_s*1e12'
 .meas tran edge_max_ps param='max(rise_phi1_s,max(fall_phi1_s,max(rise_phi2_s,max(fall_phi2_s,max(rise_phi1e1b_s,max(fall_phi1e1b_s,max(rise_phi1e2b_s,max(fall_phi1e2b_s,max(rise_strobe_s,max(fall_strobe_s,max(rise_strobeb_s,max(fall_strobeb_s,max(rise_clkd_s,fall_clkd_s)))))))))))))*1e12'
 .meas tran clkgen_current_ua param='-irun_a*1e6'

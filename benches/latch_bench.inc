@@ -16,10 +16,11 @@ rpd pdsrc pd 50
 
 * bias, clocks and converter loads
 xbias vdda 0 pd vbn leoci_bias
-xclk vdda 0 clk pd phi1 phi1e1b phi1e2b phi2 strobe strobeb clkd leoci_clkgen
+xclk vdda 0 clk pd phi1 phi1e1b phi1e2b phi2 phi2d strobe strobeb clkd leoci_clkgen
 cload_vbn vbn 0 250f
 cload_phi1 phi1 0 100f
 cload_phi2 phi2 0 120f
+cload_phi2d phi2d 0 45f
 cload_e1b phi1e1b 0 40f
 cload_e2b phi1e2b 0 100f
 cload_strobe strobe 0 30f

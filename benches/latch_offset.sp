@@ -65,7 +65,7 @@ einn inn_src 0 vol='{vcm}-v(dsrc)'
 rinp inp_src inp 3.4k
 rinn inn_src inn 3.4k
 
-xdut vlatch 0 vbn inp inn phi2 strobe strobeb t leoci_latch
+xdut vlatch 0 vbn inp inn phi2d strobe strobeb t leoci_latch
 cload_t t 0 2f
 
 .save v(t) v(dsrc)

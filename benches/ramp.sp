@@ -7,7 +7,7 @@
 .option xtrtol=7
 
 .param vdd=1.2 vddd=1.2 tclk=4n clklow=0
-.param vlow=-0.425 vstep=0.00625 steps=136 lead=5
+.param vlow=-0.4 vstep=0.00625 steps=128 lead=5
 
 * ramp starts on a falling clk edge and turns a quarter period after a sample, so the
 * falling pass samples halfway between the rising pass's inputs

@@ -4,9 +4,9 @@
 module ramp_tb;
   parameter int SEED = 1;
   parameter real PERIOD_PS = 4000.0;
-  parameter real LOW = -0.425;
+  parameter real LOW = -0.4;
   parameter real STEP = 0.00625;
-  parameter int STEPS = 136;
+  parameter int STEPS = 128;
   parameter int LEAD = 5;
   parameter real PRINT_PS = 50.0;
 

@@ -10,7 +10,7 @@ LEOCI bias generator start-up after power-down release and after a slow supply r
 .subckt tail_load VBN dprobe dtail
 xprobe dprobe VBN 0 0 sg13_lv_nmos w=9.5u l=0.26u as=3.23p ad=3.23p ps=19.68u pd=19.68u
 xfront dtail VBN 0 0 sg13_lv_nmos w=9.5u l=0.26u m=4 as=3.23p ad=3.23p ps=19.68u pd=19.68u
-xsecond dtail VBN 0 0 sg13_lv_nmos w=3.5u l=0.26u m=15 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xsecond dtail VBN 0 0 sg13_lv_nmos w=4u l=0.26u m=15 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlatch dtail VBN 0 0 sg13_lv_nmos w=1.25u l=0.26u m=15 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 cwire VBN 0 50f
 .ends

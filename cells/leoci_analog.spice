@@ -9,7 +9,7 @@
 
 * bias and clocks
 XBIAS VDDA VSSA PD VBN leoci_bias
-XCLK VDDA VSSA CLK PD PHI1 PHI1E1B PHI1E2B PHI2 STROBE STROBEB CLKD leoci_clkgen
+XCLK VDDA VSSA CLK PD PHI1 PHI1E1B PHI1E2B PHI2 PHI2D STROBE STROBEB CLKD leoci_clkgen
 
 * front end and interpolation
 XFE VDDA VSSA VBN VINP VINN VREFP VREFN PHI1 PHI2 PHI1E1B SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SP10 SP11 SP12 SP13 SP14 SP15 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 leoci_frontend
@@ -32,26 +32,27 @@ XS2_14 VDDA VSSA VBN SP14 SN14 OP14 ON14 PHI1E2B leoci_s2_amp
 XS2_15 VDDA VSSA VBN SP15 SN15 OP15 ON15 PHI1E2B leoci_s2_amp
 
 * latches, crossed because the chain amplifies the level less the input
-XL1 VDDA VSSA VBN ON1 OP1 PHI2 STROBE STROBEB T0 leoci_latch
-XL2 VDDA VSSA VBN ON2 OP2 PHI2 STROBE STROBEB T1 leoci_latch
-XL3 VDDA VSSA VBN ON3 OP3 PHI2 STROBE STROBEB T2 leoci_latch
-XL4 VDDA VSSA VBN ON4 OP4 PHI2 STROBE STROBEB T3 leoci_latch
-XL5 VDDA VSSA VBN ON5 OP5 PHI2 STROBE STROBEB T4 leoci_latch
-XL6 VDDA VSSA VBN ON6 OP6 PHI2 STROBE STROBEB T5 leoci_latch
-XL7 VDDA VSSA VBN ON7 OP7 PHI2 STROBE STROBEB T6 leoci_latch
-XL8 VDDA VSSA VBN ON8 OP8 PHI2 STROBE STROBEB T7 leoci_latch
-XL9 VDDA VSSA VBN ON9 OP9 PHI2 STROBE STROBEB T8 leoci_latch
-XL10 VDDA VSSA VBN ON10 OP10 PHI2 STROBE STROBEB T9 leoci_latch
-XL11 VDDA VSSA VBN ON11 OP11 PHI2 STROBE STROBEB T10 leoci_latch
-XL12 VDDA VSSA VBN ON12 OP12 PHI2 STROBE STROBEB T11 leoci_latch
-XL13 VDDA VSSA VBN ON13 OP13 PHI2 STROBE STROBEB T12 leoci_latch
-XL14 VDDA VSSA VBN ON14 OP14 PHI2 STROBE STROBEB T13 leoci_latch
-XL15 VDDA VSSA VBN ON15 OP15 PHI2 STROBE STROBEB T14 leoci_latch
+XL1 VDDA VSSA VBN ON1 OP1 PHI2D STROBE STROBEB T0 leoci_latch
+XL2 VDDA VSSA VBN ON2 OP2 PHI2D STROBE STROBEB T1 leoci_latch
+XL3 VDDA VSSA VBN ON3 OP3 PHI2D STROBE STROBEB T2 leoci_latch
+XL4 VDDA VSSA VBN ON4 OP4 PHI2D STROBE STROBEB T3 leoci_latch
+XL5 VDDA VSSA VBN ON5 OP5 PHI2D STROBE STROBEB T4 leoci_latch
+XL6 VDDA VSSA VBN ON6 OP6 PHI2D STROBE STROBEB T5 leoci_latch
+XL7 VDDA VSSA VBN ON7 OP7 PHI2D STROBE STROBEB T6 leoci_latch
+XL8 VDDA VSSA VBN ON8 OP8 PHI2D STROBE STROBEB T7 leoci_latch
+XL9 VDDA VSSA VBN ON9 OP9 PHI2D STROBE STROBEB T8 leoci_latch
+XL10 VDDA VSSA VBN ON10 OP10 PHI2D STROBE STROBEB T9 leoci_latch
+XL11 VDDA VSSA VBN ON11 OP11 PHI2D STROBE STROBEB T10 leoci_latch
+XL12 VDDA VSSA VBN ON12 OP12 PHI2D STROBE STROBEB T11 leoci_latch
+XL13 VDDA VSSA VBN ON13 OP13 PHI2D STROBE STROBEB T12 leoci_latch
+XL14 VDDA VSSA VBN ON14 OP14 PHI2D STROBE STROBEB T13 leoci_latch
+XL15 VDDA VSSA VBN ON15 OP15 PHI2D STROBE STROBEB T14 leoci_latch
 
 * wiring
 CWVBN VBN VSSA 50f
 CWPHI1 PHI1 VSSA 40f
 CWPHI2 PHI2 VSSA 40f
+CWPHI2D PHI2D VSSA 30f
 CWPHI1E1B PHI1E1B VSSA 20f
 CWPHI1E2B PHI1E2B VSSA 40f
 CWSTROBE STROBE VSSA 30f

@@ -1,4 +1,4 @@
-.subckt leoci_clkgen VDDA VSSA CLK PD PHI1 PHI1E1B PHI1E2B PHI2 STROBE STROBEB CLKD
+.subckt leoci_clkgen VDDA VSSA CLK PD PHI1 PHI1E1B PHI1E2B PHI2 PHI2D STROBE STROBEB CLKD
 
 * power-down gate
 * pd gates the clock at the first stage, so in power-down no node after it toggles and
@@ -82,6 +82,17 @@ xstrobedrv_n STROBE strobe_pre VSSA VSSA sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.5
 xstrobedrv_p STROBE strobe_pre VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u      $ matched rise
 xstrobebdrv_n STROBEB STROBE VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u          $ latch reset gates and 30 ff, 60 ps edges
 xstrobebdrv_p STROBEB STROBE VDDA VDDA sg13_lv_pmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u       $ matched rise
+
+* late phi2 for the latch equalizers
+* the diode nodes of the latches keep the second stage's early phi2 transient, which is large at the
+* end comparators. phi2d keeps them equalized until that transient has passed, on a line of its own
+* so that the strobe delay keeps its load.
+xeq1_n eq1 phi2_pre VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u               $ fast reset
+xeq1_p eq1 phi2_pre VDDA VDDA sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                $ long channel, slow rise
+xeq2_n eq2 eq1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                      $ squares the slow edge
+xeq2_p eq2 eq1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                        $ twice the nmos
+xeqdrv_n PHI2D eq2 VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                    $ fifteen equalizer gates and 30 ff
+xeqdrv_p PHI2D eq2 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                    $ twice the nmos
 
 * wiring
 Cwclkn clkn VSSA 2f                                                                                                $ runs to three gates

@@ -2,20 +2,18 @@
 .subckt leoci_s2_amp VDDA VSSA VBN INP INN OUTP OUTN PHIB
 
 * input pair
-XM1 OUTN INP TAIL VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=4.14u pd=3.34u $ gm/id about 10 at 35 ua, wider loses more in k2 than it gains in a2
-XM2 OUTP INN TAIL VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=4.14u pd=3.34u $ gm/id about 10 at 35 ua, wider loses more in k2 than it gains in a2
+XM1 OUTN INP TAIL VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=4.14u pd=3.34u $ gm/id about 12 at typical, wider loses more in k2 than it gains in a2
+XM2 OUTP INN TAIL VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=4.14u pd=3.34u $ gm/id about 12 at typical, wider loses more in k2 than it gains in a2
 
 * tail
-XM3 TAIL VBN VSSA VSSA sg13_lv_nmos w=3.5u l=0.26u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ 70 ua at 20 ua/um
+XM3 TAIL VBN VSSA VSSA sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 ua at 20 ua/um, 100 ua leaves it at the edge of saturation at fast_hot
 
 * loads
-XR1 TOP OUTN VSSA rppd w=0.5u l=16.8u $ 0.25 v drop; a2 near 2.7 lifts the latch offset's share of the input
-XR2 TOP OUTP VSSA rppd w=0.5u l=16.8u $ 0.25 v drop; a2 near 2.7 lifts the latch offset's share of the input
-
-* common-mode drop
-* the latch input pair sits in triode with its gates at 1.0 v, which about doubles the latch offset.
-* a shared resistor lowers the output common mode by 0.1 v and leaves gain and bandwidth alone.
-XR3 VDDA TOP VSSA rppd w=1u l=5u
+* the latch input pair goes into triode with its gates near 1.0 v, so the loads take the whole
+* drop and hold the output common mode at the strobe at 0.78 to 0.85 v. a2 follows that drop,
+* not the current.
+XR1 VDDA OUTN VSSA rppd w=0.5u l=19.7u $ a2 near 3.1 at tau2 near 240 ps at slow_cold
+XR2 VDDA OUTP VSSA rppd w=0.5u l=19.7u $ a2 near 3.1 at tau2 near 240 ps at slow_cold
 
 * offset storage
 XM4 INP PHIB OUTN VDDA sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ loop pole above 3 ghz with 16 ff of cu2
@@ -31,5 +29,4 @@ CW2 OUTN VSSA 4f
 CW3 INP VSSA 2f
 CW4 INN VSSA 2f
 CW5 TAIL VSSA 1f
-CW6 TOP VSSA 2f
 .ends leoci_s2_amp

@@ -87,12 +87,12 @@ Two plain capacitors model the wiring of ``vp`` (3 fF) and ``core`` (2 fF).
 Results
 -------
 
-The testbench ``benches/startup.sp`` releases PD after 20 ns with the supply at vdd, and in a second transient ramps the supply from 0 to vdd in 10 us with PD low. The load is one tail of W = 9.5 um with its own drain source, four more front-end tails of 9.5 um, 15 second-stage tails of 3.5 um and 15 latch tails of 1.25 um (118.75 um at L = 0.26 um, drains at 0.3 V) and 50 fF of wire. The cell starts from its power-down state or from zero supply, without initial conditions. Settling is counted from the PD edge, or from the time the supply reaches 95% of vdd, to the last exit of the 9.5 um tail current from a band of 2% around its final value.
+The testbench ``benches/startup.sp`` releases PD after 20 ns with the supply at vdd, and in a second transient ramps the supply from 0 to vdd in 10 us with PD low. The load is one tail of W = 9.5 um with its own drain source, four more front-end tails of 9.5 um, 15 second-stage tails of 4 um and 15 latch tails of 1.25 um (126.25 um at L = 0.26 um, drains at 0.3 V) and 50 fF of wire. The cell starts from its power-down state or from zero supply, without initial conditions. Settling is counted from the PD edge, or from the time the supply reaches 95% of vdd, to the last exit of the 9.5 um tail current from a band of 2% around its final value.
 
 ===============================================  =========  =========  ========
 Figure                                           typical    slow_cold  fast_hot
 ===============================================  =========  =========  ========
-settle_ns, set by the PD release                 6.02       6.07       6.03
+settle_ns, set by the PD release                 5.99       5.86       6.00
 supply ramp, tail inside the band before 95%     523 ns     334 ns     537 ns
 bias_ua, 9.5 um tail                             190.3      144.9      262.6
 tail current per um, drain at 0.30 V (uA)        20.0       15.2       27.6
@@ -101,14 +101,14 @@ VBN (V)                                          0.504      0.545      0.477
 cell supply current (uA)                         76.8       55.8       111.9
 pd_current_na                                    0.77       0.015      37.9
 tail change from 95% to 100% of vdd (%)          0.93       1.19       0.80
-VBN load, tails and wire (fF)                    362        352        380
+VBN load, tails and wire (fF)                    382        371        401
 ===============================================  =========  =========  ========
 
 The rows settle_ns, bias_ua and pd_current_na are the figures of ``signoff sim signoff/leoci.toml startup --corner NAME`` on the schematic, run at each of the three corners. The ramp row comes from the same deck with the ramp's own settling time printed as well. That time was negative at every corner, and the row gives how long before the 95% point the tail current had entered the band for good. The bench takes about 20 s a corner. The other rows come from operating-point, DC and AC runs of the cell with the same load at the same corner settings, made outside the repository. Following the constant-gm law, the tail current falls to 15.2 uA/um at slow_cold and rises to 27.6 uA/um at fast_hot.
 
 With the kit's mismatch models (mos_tt_mismatch) the 9.5 um tail current over 40 seeds at typical has a mean of 191.1 uA and a standard deviation of 11.9 uA (6.2%), which includes the mismatch between tail and reference device. The start-up bench at typical with mismatch, seeds 1 to 6, settled in 5.9 to 6.3 ns.
 
-The tail load as specified measures 362 fF at typical, of which 312 fF are tail gates. This exceeds the 0.3 pF given for VBN in the LEOCI architecture (Blocks), and the start-up meets its 15 ns budget with it. Extracted layout, other supply and temperature combinations and mismatch at the extreme corners were not run.
+The tail load as specified measures 382 fF at typical, of which 332 fF are tail gates. This exceeds the 0.3 pF given for VBN in the LEOCI architecture (Blocks), and the start-up meets its 15 ns budget with it. Extracted layout, other supply and temperature combinations and mismatch at the extreme corners were not run.
 
 Design failures
 ---------------

@@ -146,6 +146,25 @@ eight cores, about 37 minutes. The eleven ramps (nine for the linearity rows, ra
 in agreement) are 11 of the 40 runs and 70% of the CPU time, and a 2-core machine would need about
 100 minutes for them alone.
 
+Comparator search and ramp span
+-------------------------------
+
+The model benches' comparator search (``benches/char_search.sp``, 111 conversions) replaced the chain
+deck (23 conversions) and the separate latch deck, so each run of ``sndr`` and ``agreement`` costs
+about 2.5 minutes more. Three changes pay for part of it:
+
+- The search deck asks ngspice for a 200 ps output step. At 50 ps the output step also bounds the
+  time step, and the run took 15527 time points against 13079 at 200 ps with the same whole trip
+  points and trip points before the latch within 0.1 mV (typical, no mismatch, a scratch copy of the
+  deck, 2026-12-21).
+- The linearity ramp spans -400 to +400 mV, 128 steps a pass, a full LSB beyond T1 and T15, instead
+  of -425 to +425 mV. With the offsets of the present latch the largest whole trip point in the
+  search lies within 20 mV of its level, and a level beyond the span fails the ramp's
+  post-processing rather than passing. This takes 16 of the 283 conversions off each of the eleven
+  ramps, and ``benches/ramp_tb.sv`` follows the same span.
+- The agreement bench starts its transistor ramp before its block simulations and runs the two side
+  by side, so it takes about the ramp's time rather than the sum. Its CPU time is unchanged.
+
 Integration settings of the ramp
 --------------------------------
 

@@ -2,7 +2,7 @@ Clock generator (leoci_clkgen)
 ==============================
 
 The clock generator turns the sampling clock CLK into the switch phases of the converter. It is
-built of static CMOS gates on sg13_lv devices, all on VDDA, and holds 58 transistors and three
+built of static CMOS gates on sg13_lv devices, all on VDDA, and holds 64 transistors and three
 wire capacitors. CLK high is phi1, in which the input switches (PHI1) and the offset switches of
 both amplifier stages (PHI1E1B and PHI1E2B, active low) are closed. CLK low is phi2, in which the
 reference switches (PHI2) are closed and the latches are strobed a fixed delay after PHI2 rises.
@@ -39,6 +39,13 @@ rising CLK edge. The line resets through its strong devices within a few gate de
 delay does not depend on the clock period. STROBEB is STROBE inverted once more and lags it by
 45 ps at typical.
 
+PHI2D is a late copy of PHI2 for the equalizers of the latches' mirror diodes. A line of its own
+repeats the first stage of the strobe line with a 0.6 um pmos, then squares the edge and drives the
+fifteen equalizer gates, so PHI2D rises 0.37 ns after PHI2 at typical, about 0.5 ns before the
+strobe, and falls with PHI2. The diode nodes stay equal through the second stage's early phi2
+transient, which the latch would otherwise still carry at the strobe (latch notes). The line loads
+the PHI2 predriver, not the strobe line, so the strobe delay is unchanged.
+
 CLKD is CLK after the PD gate and three inverters, 220 ps later at typical, and stays high in
 power-down.
 
@@ -56,6 +63,7 @@ PHI1      output    input switches (nmos), high in phi1
 PHI1E1B   output    front-end offset switches (pmos), low in phi1, opens first
 PHI1E2B   output    second-stage offset switches (pmos), low in phi1, opens second
 PHI2      output    reference switches (nmos), high in phi2
+PHI2D     output    latch equalizers (pmos), rises 0.37 ns after PHI2, falls with PHI2
 STROBE    output    latch strobe, rises a fixed delay after PHI2, falls with PHI2
 STROBEB   output    complement of STROBE, high while the latches are reset
 CLKD      output    logic clock, buffered CLK
@@ -66,17 +74,18 @@ Each output drives the gates of the switches it controls and a wiring capacitanc
 ========= =================================================================== ========
 Output    Switch gates                                                        Wiring
 ========= =================================================================== ========
-PHI1      40 um of nmos input switches (20 um a side)                        40 fF
-PHI1E1B   10 pmos of 4 um in the five front-end amplifiers                   20 fF
+PHI1      40 um of nmos input switches (20 um a side)                         40 fF
+PHI1E1B   10 pmos of 4 um in the five front-end amplifiers                    20 fF
 PHI1E2B   30 pmos of 1.5 um in the fifteen second-stage amplifiers            40 fF
 PHI2      50 um of nmos to VREFP (0.5 V) and 10 um to VREFN (0.1 V)           40 fF
+PHI2D     15 pmos equalizers of 1 um in the fifteen latches                   30 fF
 STROBEB   30 nmos reset devices of 0.5 um in the fifteen latches              30 fF
 STROBE    none outside the block
 CLKD      logic clock input                                                   10 fF
 ========= =================================================================== ========
 
-All switch lengths are 0.13 um. In power-down PHI1 is high, PHI1E1B, PHI1E2B, PHI2 and STROBE are low, and STROBEB and CLKD are
-high.
+All switch lengths are 0.13 um. In power-down PHI1 is high, PHI1E1B, PHI1E2B, PHI2, PHI2D and STROBE
+are low, and STROBEB and CLKD are high.
 
 Sizes
 -----
@@ -103,6 +112,9 @@ inverter      PHI1         8.0           19            input switch gates at 60 
 NOR           phi2_on      1.2           6.0 series    rise sets the gap at the end of phi1
 inverter      phi2_pre     4.0           8.0           fanout of three into the PHI2 driver
 inverter      PHI2         11            26            reference switch gates at 60 ps edges
+inverter      eq1          0.6           0.3 / 0.6     slow rise, PHI2D delay
+inverter      eq2          0.5           1.0           squares the slow edge
+inverter      PHI2D        2.0           4.0           equalizer gates at about 100 ps edges
 inverter      line1        0.6           0.3 / 1.0     slow rise, most of the strobe delay
 inverter      line2        0.3 / 1.6     0.6           slow fall
 inverter      line3        0.5           1.0           squares the slow edge
@@ -121,26 +133,30 @@ Performance
 
 Every figure below comes from schematic simulation (junction areas and estimated wire loads, no
 layout) of benches/clkgen.sp, run as ``signoff sim benches/blocks.toml clkgen --corner CORNER``
-with ngspice-45 and the options method=gear and klu. A corner takes about 40 s of CPU time. Times
+with ngspice-45 and the options method=gear and klu (2026-12-21). A corner takes about 40 s of CPU time. Times
 are taken at half the supply on the loaded outputs, between 30 and 36 ns, and edges from 10 to
 90%.
 
 ========================================== ================= ======== ========= ========
 Figure                                     Requirement       typical  slow_cold fast_hot
 ========================================== ================= ======== ========= ========
-nonoverlap_min_ps                          80 to 250         156      210       119
-gap at the end of phi1 (ps)                80 to 250         156      210       119
-gap at the start of phi1 (ps)              80 to 250         162      223       123
-e1_e2_ps                                   30 to 60          39.9     50.6      34.5
+nonoverlap_min_ps                          80 to 250         157      212       121
+e1_e2_ps                                   30 to 60          49.3     61.6      42.6
 e2_phi1_ps                                 30 to 60          42.0     51.1      35.1
-strobe_delay_ps                            850 typical,      856      961       841
+strobe_delay_ps                            850 typical,      856      962       842
                                            700 to 1100
-strobe_lead_ps (STROBE fall to PHI1 rise)  above 0           156      213       119
-edge_max_ps (slowest output edge)          about 60 typical  60.8     74.5      55.2
-clkgen_current_ua (250 MS/s)               about 500         360      330       400
-pd_current_na                              leakage only      15.8     7.4       411
+phi2d_delay_ps (PHI2 rise to PHI2D rise)   before the strobe 369      447       316
+strobe_lead_ps (STROBE fall to PHI1 rise)  above 0           159      216       121
+edge_max_ps (slowest output edge)          about 60 typical  61.5     75.3      55.8
+clkgen_current_ua (250 MS/s)               about 500         374      343       415
+pd_current_na                              leakage only      16.1     7.5       427
 pd_state_errors                            0                 0        0         0
 ========================================== ================= ======== ========= ========
+
+The first spacing (e1_e2_ps) is 61.6 ps at slow_cold, 1.6 ps over the 60 ps of the timing plan. The
+circuit before PHI2D was added gives the same figures (the same bench on 9473238), so the spacings
+changed after the earlier table of this section was taken (39.9 and 50.6 ps), and the change has
+not been traced. It is listed in ``signoff/pending``.
 
 At typical the block draws 0.43 mW at 250 MS/s, including the charge of the switch gates. A copy of
 the typical run with added measures gave 183 ps from the falling CLK edge to PHI1E1B and 420 ps to

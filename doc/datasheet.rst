@@ -43,7 +43,7 @@ Block diagram
      - NMOS pair, rppd loads, PMOS offset-storage switches, Cgd neutralization
    * - ``leoci_s2_amp``
      - 15
-     - as the front end, smaller, with a shared rppd that sets the latch input common mode
+     - as the front end, smaller, with loads that set the latch input common mode
    * - ``leoci_latch``
      - 15
      - current-mirror-input latch, precharged second latch, NAND hold
@@ -196,9 +196,9 @@ is missed.
      - transistors, extracted front end
    * - analog power at 250 MS/s
      - 4.5 mW
-     - 3.13 mW
+     - 3.29 mW
      - typical
-     - 1.37 mW
+     - 1.21 mW
      - transistors, extracted front end
    * - analog current in power-down, clock running
      - 5 uA
@@ -295,7 +295,7 @@ of fifteen latches of its own, driven through a typed-in 3.4 kOhm source, and no
 converter's latches.
 
 The chain's small-signal figures at the strobe instant (bench ``stability``, extracted front end,
-``signoff sim signoff/leoci.toml stability`` on 2026-12-20):
+``signoff sim signoff/leoci.toml stability`` on 2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -311,27 +311,27 @@ The chain's small-signal figures at the strobe instant (bench ``stability``, ext
    * - typical
      - 0.626
      - 2.28
-     - 0.598
-     - 2.52
-     - 2.15
-     - 137 ps
-     - 210 ps
+     - 0.599
+     - 3.07
+     - 2.62
+     - 139 ps
+     - 234 ps
    * - slow_cold
      - 0.655
      - 2.22
-     - 0.626
-     - 2.41
-     - 2.19
-     - 173 ps
-     - 274 ps
+     - 0.629
+     - 2.98
+     - 2.73
+     - 175 ps
+     - 310 ps
    * - fast_hot
      - 0.593
-     - 2.42
-     - 0.566
-     - 2.70
-     - 2.19
-     - 108 ps
-     - 172 ps
+     - 2.41
+     - 0.565
+     - 3.25
+     - 2.63
+     - 110 ps
+     - 191 ps
 
 Long records on the model in the same state (``make model-records``, typical, three mismatch
 samples, 2026-12-20, on the first drawn front end and not repeated on the tiled core): a 16384-point spectrum at 118.96 MHz gives 23.13, 23.16 and 24.21 dB, and a

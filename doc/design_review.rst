@@ -183,8 +183,8 @@ Review of the drawn converter
 -----------------------------
 
 The converter with the first drawn front end was read as netlists, scripts and benches, with one whole
-clean-clone run of the sign-off. The findings on the front end's layout and their cover are below;
-the numbers are those of the plan's review table.
+clean-clone run of the sign-off. The findings on the front end's layout and on the offsets are below
+with their cover. The numbers are those of the plan's review table.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +209,20 @@ the numbers are those of the plan's review table.
        typical``, 2026-12-20).
      - row ``systematic_trip`` (2 mV, bench ``agreement``), ``layout/wiring.py`` on the extraction, rows
        ``dnl`` and ``inl``
+   * - 24
+     - Random offset two to three times its budget: transition levels 10.7 mV one sigma, latch offsets
+       in place about 12 mV at the latch input against 6.4 mV in a separate deck of latches, chain
+       gains 1.56 to 2.16, largest DNL and INL 0.625 LSB.
+     - breaks dnl, inl, sndr
+     - The model bench now searches every comparator's trip point in the converter, so the terms are
+       taken in place at every corner and sample (finding 28). The search showed that the latch decided
+       on its diode nodes, which lagged the input by about 0.4 ns and still carried the second stage's
+       early phi2 transient at the strobe, -14 to +15 mV at the latch input without any mismatch. The
+       mirrors went to 0.3 um (ratio 5), the equalizer is held into phi2 by PHI2D, and the second stage
+       takes its whole drop on its loads (finding 29). At typical the latch offsets in place are 4.9 and
+       7.2 mV and the whole trip points 4.4 and 4.7 mV one sigma in two samples, with chain gains of 2.03
+       to 2.68 (latch notes, Offset in the converter).
+     - bench ``sndr`` prints every comparator's terms; rows ``dnl``, ``inl`` and ``sndr``
    * - 25
      - The amplifier pairs were single 8 um fingers in separate guard rings 6 um apart against ng=4 in
        the schematic, and the switches single fingers, so the extracted devices were not the simulated
@@ -217,6 +231,18 @@ the numbers are those of the plan's review table.
      - Each pair is one ten-finger device, dummy A A B B B B A A dummy, common-centroid, with the dummies
        tied to the tail; the tail has two fingers and every switch the schematic's finger count.
      - LVS of ``signoff/frontend.toml`` (277 devices and 40 ports match, the dummies dropped as shorted)
+   * - 26
+     - A latch of 4.5 mV by sizing alone breaks the second stage or the power: twice the input pair
+       adds 15 to 20 fF to the second stage's output, and four times the cross-coupled pair slows the
+       rise to the trip point at slow_cold.
+     - latch budget out of reach as written
+     - The excess in place was the lag of the diode nodes, not the kick into the second stage: a
+       separate deck of latches driven through 8.8 kOhm and 26 fF gave 8.4 mV against 7.2 mV through
+       3.4 kOhm, the same offsets scaled by 1.17, and the differential kick before the decision stayed
+       under 0.2 mV. No device that loads the second stage grew. The split by block puts 6.6 mV of the
+       latch offset in place on the latch's own devices, 4.3 mV of it on the input pair.
+     - split benches of ``benches/blocks.toml`` (latch notes); bench ``latch`` at slow_cold and
+       slow_hot for the 1 mV decision
    * - 27
      - With 9 fF units a chain gain of 2.2 needs k1 of 0.6, out of reach with the gate nets' 15 to 25 fF
        of wiring, and every fF on a second-stage gate net costs about 3.6% of chain gain while the Cu2
@@ -229,6 +255,26 @@ the numbers are those of the plan's review table.
        units in one column with the pin on its strap, 2.6 fF of wiring on every SPk and SNk against
        6.3 fF before. The second stage's load drop is not changed here.
      - row ``k1`` at every corner (bench ``stability``), chain gains printed by bench ``sndr``
+   * - 28
+     - The ramp's grid is too coarse for a 1 mV latch offset, and a fixed ramp fine enough costs about
+       800 conversions a sample.
+     - model resolution out of reach as written
+     - ``benches/char_search.sp`` bisects the fifteen comparators side by side in one transient, one
+       conversion each a round, seven rounds over +-64 mV (105 conversions after five lead
+       conversions), and brackets every whole trip point within 1 mV. It replaces the chain deck and
+       the separate latch deck.
+     - bench ``sndr`` (``search_resolution_mv``), tests of ``leoci.characterise.search_parameters``
+       with known answers, CPU time in the CI cost notes
+   * - 29
+     - The second stage's residual alone is about 2.5 mV at the input with A2 = 2.5, so 3 mV before
+       the latch leaves almost nothing for charge injection.
+     - before-latch budget does not close at A2 = 2.5
+     - The loads take the whole drop (no shared common-mode resistor, 19.7 um loads, 80 uA tail), so
+       A2 is 3.07 to 3.31 and the chain gain 2.41 to 2.76 without mismatch. The tail of 100 uA of the
+       plan left the fast_hot tail 10 mV from triode. The split puts 3.3 mV of the 3.8 mV before the
+       latch on the second stage, so the random term before the latch stays above 3 mV.
+     - bench ``sndr`` (trip points before the latch), split bench ``split_s2``, rows ``power``,
+       ``s2_phase_margin``, ``wakeup``
 
 Review of the tiled front end
 -----------------------------

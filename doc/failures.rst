@@ -264,6 +264,100 @@ unchanged: in the model bench's block runs the trip points before the latch spre
 the latch offsets 4.6 to 11.6 mV one sigma, and the chain gains in place are 1.49 to 2.33. Halving the
 latch offset in place is the next change.
 
+Latch deciding on the second stage's early phi2 transient
+---------------------------------------------------------
+
+The comparator search in the converter (``signoff sim signoff/leoci.toml sndr --corner typical``,
+2026-12-21, extracted front end, no mismatch) found latch offsets of -14.0 mV at comparator 1 rising
+steadily to +15.0 mV at comparator 15, at the latch input, without any mismatch. Comparator 1 decided
+high with -12.9 mV on its latch input at the strobe, and that input did not change sign for 400 ps
+after it. The transistor ramp showed the same spread: in the clean-clone run on 9473238 the model,
+with latch offsets from a separate deck, placed T1 6.25 mV above and T15 6.25 mV below the ramp.
+
+The second stage's output starts phi2 with a transient that runs the wrong way at the end
+comparators (+26 mV at comparator 1, -28 mV at comparator 15 and none at comparator 8, 0.2 ns into
+phi2). It changes sign at the middle as a difference in settling between the Cu1 units on VREFP and
+those on VREFN would, but its source in the front end was not traced. The mirror diodes of the latch (2/0.5 um and 8/0.5 um) followed the
+input with a time constant of about 0.4 ns from the equalizer's release at the start of phi2, so at
+the strobe DP - DN still carried that transient (-13.4 mV at comparator 1 for +2.7 mV at its input).
+With mismatch every comparator has its own transient and its own lag, and the latch offsets in place
+were 13 to 15 mV one sigma against 7 to 8 mV in a separate deck.
+
+Fix: mirrors of 0.3 um (diode node time constant near 0.15 ns) and an equalizer held into phi2 by
+the clock generator's PHI2D, released about 0.5 ns before the strobe. The steps on the way are in
+the next entry.
+
+Latch offset in place: attempts
+-------------------------------
+
+Each attempt was run with ``signoff sim signoff/leoci.toml sndr --corner typical --samples 2``
+(2026-12-21, extracted front end), the later ones with the second stage of the next entry. The latch
+offset is the one sigma over the fifteen comparators at the latch input, without mismatch and in
+mismatch samples 1 and 2. The 1 mV decision times are from ``signoff sim benches/blocks.toml latch``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Latch offset in place (mV)
+     - Cause of the miss, or result
+   * - drawn converter as it was (2/0.5 and 8/0.5 um mirrors, equalizer on PHI2)
+     - 8.2, 15.2, not found (a trip point beyond the 32 mV span)
+     - the lag of the diode nodes above
+   * - equalizer released 0.37 ns into phi2, mirrors unchanged
+     - 6.3, 13.5, 12.7
+     - the diode nodes still lag, so only the systematic part falls
+   * - equalizer released 0.68 ns into phi2, mirrors unchanged
+     - 4.1, 12.9, 11.9
+     - as above
+   * - 0.3 um mirrors, outputs steered to ground by nmos from PHI2D to the strobe
+     - 1.0, 4.3, 2.5
+     - a 1 mV input took 997 ps to reach T at slow_cold against a 940 ps window, because the outputs
+       now start from ground without the charge of the floating mirror drains
+   * - as above with the steering pmos, which leaves the drains a threshold above ground
+     - 6.2 and 5.6 in the samples
+     - a 1 mV input took 697 ps at slow_hot against a 695 ps window
+   * - 0.3 um mirrors, equalizer on PHI2
+     - 3.9, 5.0, 7.0
+     - met, 692 ps at slow_hot
+   * - 0.3 um mirrors, equalizer on PHI2D
+     - 2.7, 4.2, 6.2
+     - met, 692 ps at slow_hot, 3 ps inside the window
+   * - 0.3 um mirrors of ratio 5, equalizer on PHI2D
+     - 3.7, 4.9, 7.2
+     - kept; the larger mirror current takes 30 ps off the 1 mV decision at slow_hot (663 ps)
+   * - as above with PHI2D 0.54 ns into phi2
+     - 2.9, 4.6, 7.0
+     - not kept: within 0.3 mV of the above, and the diode nodes then have only 0.31 ns before the
+       strobe, two of their time constants at typical and fewer at the slow corners
+
+The second-stage attempts of the same work (the loads' whole drop, and the chain gain) are in the
+entry that follows.
+
+Second stage with the whole drop on its loads
+---------------------------------------------
+
+The plan gave the second stage a tail of about 100 uA and its present loads without the shared
+common-mode resistor. Built so (tail 5 um), the chain gain rose to 2.55 to 2.89 without mismatch,
+but the output common mode fell to 0.75 V at fast_hot and the tail sat 10 mV from the edge of
+saturation there, because at the same resistance the loads drop 0.356 V where resistor and loads
+dropped 0.318 V before. A 4 um tail with 18.9 um loads kept the common mode exactly but gave a
+smallest chain gain of 2.385 to 2.441, because the pair's gm/Id falls with current. With 19.6 um loads
+the power deck stopped with "timestep too small" at 1.274 ns (it ran with trtol 1, and with 19.5 or
+19.7 um loads at trtol 7). Fix: 4 um tail (80 uA) and 19.7 um loads, chain gain 2.45 to 2.76 without
+mismatch at the three corners.
+
+Timestep too small in a ramp
+----------------------------
+
+With the short mirrors and the new second stage, the slow_cold ramp of mismatch sample 2 stopped with
+"timestep too small" at 151.85 ns, 0.5 ns after a strobe (``signoff sim signoff/leoci.toml ramp
+--samples 3``, 2026-12-21), with no node named. The other eight ramps ran. A copy of the deck to
+160 ns failed at the same instant with ``itl4=50``, and ran with trtol 5 (11% more time points) or
+with ``rshunt=1e12``. Fix: ``rshunt=1e12`` in the options of every simulation of
+``signoff/leoci.toml``, 1 TOhm from every node to ground, which carries 1 pA at 1 V and leaves the
+results alone.
+
 Front end pulled toward the middle slice
 ----------------------------------------
 

@@ -26,11 +26,12 @@ Ports
      - tail bias from ``leoci_bias``, about 20 uA per um of width at L = 0.26 um
    * - INP, INN
      - input
-     - differential input from the second stage, common mode 0.85 to 0.92 V at the strobe; T is high
+     - differential input from the second stage, common mode 0.76 to 0.88 V at the strobe; T is high
        when INP is above INN
-   * - PHI2
+   * - PHI2D
      - input
-     - high in phi2; the mirror equalizer is on while it is low
+     - late phi2 from the clock generator, rising about 0.5 ns before the strobe; the mirror
+       equalizer is on while it is low
    * - STROBE, STROBEB
      - input
      - high (low) from the strobe until the end of phi2
@@ -45,17 +46,22 @@ Circuit
 -------
 
 Comparator. An NMOS pair (XM1, XM2, 6/0.4 um) with a 20 uA tail from VBN converts the input into a
-current difference. PMOS diodes (XM4, XM5, 2/0.5 um) mirror it at a ratio of 4 into OUTP and OUTN
+current difference. PMOS diodes (XM4, XM5, 1.2/0.3 um) mirror it at a ratio of 5 into OUTP and OUTN
 through two PMOS switches (XM24, XM25) that conduct only while the strobe is high, where the
-cross-coupled NMOS pair (XM8, XM9, 1/0.26 um) regenerates. The tail runs all the time, so the diode
-nodes have settled at every strobe, and the 80 uA of mirror current flows only during the strobe.
-The diodes are wide enough to hold DP and DN high enough above the tail node to keep the input pair
-saturated at slow_cold, where the second-stage outputs rest near 0.9 V.
+cross-coupled NMOS pair (XM8, XM9, 1/0.26 um) regenerates. The tail runs all the time, and the
+100 uA of mirror current flows only during the strobe. The mirrors are short, so the diode nodes
+follow the input with a time constant near 0.15 ns and the latch decides on the input of the last
+few hundred picoseconds before the strobe. With 0.5 um mirrors the diode nodes lagged by about
+0.4 ns and still carried the second stage's early phi2 transient at the strobe, which doubled the
+latch offset in the converter (see Offset in the converter). The diodes hold DP and DN high enough
+above the tail node to keep the input pair saturated at slow_cold, where the second-stage outputs
+rest near 0.85 V.
 
 Mirror equalizer. A decision swings the drains of the mirror outputs from rail to rail and kicks
 the diode nodes through their gate-drain capacitance, and the diode nodes keep part of that kick for
-several nanoseconds. A PMOS switch (XM28) shorts DP to DN while PHI2 is low, so every phi2 starts from
-balanced diode nodes, which then settle to the input in the 0.85 ns before the strobe.
+several nanoseconds. A PMOS switch (XM28) shorts DP to DN while PHI2D is low, through phi1 and the
+first 0.37 ns of phi2 (typical), so the diode nodes start from balance after the second stage's early
+transient and settle to the input in the 0.5 ns before the strobe.
 
 Reset. While the strobe is low each output is held at VSSA by its own NMOS (XM10, XM11), whose gate
 has the full supply as drive at every corner. At the strobe both outputs rise together with 40 uA
@@ -78,16 +84,101 @@ Power-down. PD pulls VBN to VSSA, and the clock generator holds phi1 (STROBE low
 the mirror outputs are disconnected, the second latch has no path to VSSA because its sources sit at
 VDDA, and the hold is static CMOS.
 
-The cell has 26 transistors.
+The cell has 28 transistors.
 
-Offset
-------
+Offset in the converter
+-----------------------
 
-The bench ``latch_offset`` finds the trip point of one latch with a staircase of 1 mV steps from -24
-to +24 mV, one step a cycle. With eight mismatch samples at slow_cold (``signoff sim
-benches/blocks.toml latch_offset --corner slow_cold --samples 8``, 2026-12-20, schematic) the trip
-points were 0, -11, 0, -3, -1, 4, 0 and 6 mV, one sigma 5.1 mV against the 6 mV of the budget. By
-Pelgrom the input pair gives about 2.5 mV of it and the cross-coupled pair about 3 mV.
+The offset that counts is that of each latch in the converter, driven by its own second stage and
+strobed with the other fourteen. The model bench's comparator search (model notes) gives, for every
+comparator at the corner and mismatch sample of the run, the trip point before the latch (where the
+second stage's output crosses zero at the strobe), the chain gain there, and the whole trip point
+within 1 mV. The latch offset at the latch's own input is the chain gain times the difference of
+the two trip points. The terms below are one sigma over the fifteen comparators, from ``signoff sim
+signoff/leoci.toml sndr --corner typical --samples 2`` (2026-12-21, extracted front end).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - no mismatch
+     - sample 1
+     - sample 2
+     - budget
+   * - latch offset at its input (mV)
+     - 3.69
+     - 4.94
+     - 7.21
+     - 6
+   * - latch offset at the converter input (mV)
+     - 1.50
+     - 2.33
+     - 2.83
+     - 2.5
+   * - trip point before the latch (mV)
+     - 1.00
+     - 3.96
+     - 3.56
+     - 3 random, 2 systematic
+   * - whole trip point (mV)
+     - 2.21
+     - 4.40
+     - 4.74
+     - 4
+   * - chain gain
+     - 2.41 to 2.57
+     - 2.03 to 2.26
+     - 2.49 to 2.68
+     - 2.4 or more
+
+Without mismatch the latch offsets still run from -6.8 mV at comparator 1 to +5.3 mV at comparator
+15, the part of the second stage's early phi2 transient that the diode nodes keep at the strobe.
+The runs at slow_cold and fast_hot are those of the sign-off run (datasheet).
+
+Split by block. Each block's mismatch was switched off in turn in a diagnostic copy of the netlist
+(``python3 -m leoci.bench split``, benches ``split_latch``, ``split_latch_pair``, ``split_s2`` and
+``split_frontend`` of ``benches/blocks.toml``), each device switched off followed by a copy of it
+with its mismatch on and every terminal on VSSA, so that the two mismatch samples draw the same
+devices as the whole converter. A block's part is the whole figure less the figure without its
+mismatch, comparator by comparator and sample by sample, as an rms over the thirty comparators of
+the two samples at typical (2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - trip point before the latch (mV)
+     - latch offset at its input (mV)
+     - whole trip point (mV)
+   * - whole converter
+     - 3.84
+     - 7.16
+     - 5.01
+   * - latch, all devices
+     - 0.03
+     - 6.62
+     - 2.83
+   * - latch input pair (XM1, XM2)
+     - 0.02
+     - 4.31
+     - 1.84
+   * - second stage
+     - 3.33
+     - 2.13
+     - 4.18
+   * - front end and interpolation
+     - 0.81
+     - 1.02
+     - 1.03
+   * - no mismatch at all
+     - 1.00
+     - 3.69
+     - 2.21
+
+The latch's own devices give 6.6 mV in place, the input pair 4.3 mV of it and the mirrors,
+regeneration pair and switches together about 5 mV. The second stage gives almost all of the random
+trip point before the latch (3.3 of 3.8 mV), which the budget puts at 2 mV with A2 = 3.5. The front
+end adds little. The parts add in quadrature to the whole within the spread of two samples.
 
 Bench
 -----
@@ -101,10 +192,9 @@ sequence +40, -1, +40, -1, +40, -1, then -40, +1, -40, +1, -40, +1 mV, and reads
 0.5 ns after each capturing CLK edge. A staircase of 1 mV steps from -12 to +12 mV and back gives
 the trip point in each direction. PD rises in phi1 after the last conversion.
 
-The block benches were run with the second stage's earlier output common mode of 0.96 V. The offsets
-of all fifteen latches at the common mode measured in the converter come from the model's latch
-deck (``benches/char_latch.sp``, see the model notes), and the reason for the lower common mode is in
-the design failures (latch input pair in triode).
+The block benches were run with the second stage's earlier output common mode of 0.96 V, and the
+reason for the lower common mode is in the design failures (latch input pair in triode). The offsets
+that the model uses are those found in the converter (Offset in the converter).
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +220,8 @@ the design failures (latch input pair in triode).
 Results
 -------
 
-Schematic, runs of ``signoff sim benches/blocks.toml latch --corner CORNER`` (2026-12-20).
+Schematic, runs of ``signoff sim benches/blocks.toml latch --corner CORNER`` (2026-12-21), with
+slow_hot the crossed corner of the crossed-corner notes.
 
 .. list-table::
    :header-rows: 1
@@ -139,41 +230,51 @@ Schematic, runs of ``signoff sim benches/blocks.toml latch --corner CORNER`` (20
      - typical
      - slow_cold
      - fast_hot
+     - slow_hot
    * - memory_errors
      - 0
      - 0
      - 0
+     - 0
    * - delay_fall_1mv_ps
-     - 447
-     - 640
-     - 399
+     - 448
+     - 594
+     - 395
+     - 663
    * - delay_rise_1mv_ps
      - 379
-     - 551
-     - 326
+     - 515
+     - 322
+     - 536
    * - delay_rise_40mv_ps
-     - 288
-     - 388
-     - 236
+     - 292
+     - 399
+     - 235
+     - 436
    * - trip_mv
+     - 0
      - 0
      - 0
      - 0
    * - hysteresis_mv
      - -1
-     - 1
+     - -1
+     - -1
      - -1
    * - latch_current_ua
-     - 30.7
-     - 19.7
-     - 48.2
+     - 31.3
+     - 20.0
+     - 49.2
+     - 28.6
    * - pd_current_na
-     - 92
-     - 74
-     - 131
+     - 84
+     - 71
+     - 120
+     - 110
 
 Every small input of the memory sequence is decided by its own sign at the three corners. The strobe
-window is 0.94 ns at slow_cold, so a 1 mV input is resolved with about 0.3 ns to spare there. T
+window is 0.94 ns at slow_cold, so a 1 mV input is resolved with about 0.35 ns to spare there, and
+0.695 ns at slow_hot, where 32 ps are left. T
 settles later than the 0.4 ns of the timing budget, but the capture edge follows the end of the
 strobe by about 2 ns, so setup still holds with over 1 ns to spare. The staircase has steps of 1 mV,
 so a hysteresis of -1 or +1 mV means that both directions switched within one step of each other.

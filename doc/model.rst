@@ -8,8 +8,9 @@ stages and the latches, and passes the thermometer code through the encoder RTL 
 simulations of the transistor circuit at one corner and mismatch sample it reads each comparator's
 trip point, its chain gain at the strobe and a latch offset, and the large-signal transfers of the two
 amplifier stages. Its twelve scalar parameters (timing, capacitive divisions, small-signal gains and
-noise) are not loaded, so it runs on typed-in defaults with no noise (see Parameters). Its latch
-offsets come from fifteen latches simulated on their own, not from the converter's latches.
+noise) are not loaded, so it runs on typed-in defaults with no noise (see Parameters). Its trip
+points and latch offsets are those of the converter's own comparators, found by a search in the
+converter at the same corner and mismatch sample.
 
 Ports
 -----
@@ -77,6 +78,33 @@ Power-down holds the encoder clock high, so ``d`` keeps its stale code. After PD
 ``wake_ns``, and a conversion decides only if the whole phi1 before it began with the bias up. Earlier
 conversions put out zeros: the output of the transistor latch without its bias is not modelled.
 
+Comparator search
+-----------------
+
+``benches/char_search.sp`` finds every comparator's trip point in the converter itself, with the
+extracted front end, the real clock generator and bias, and the latch outputs loaded as by the
+encoder. After five lead conversions the input visits the fifteen levels in turn, in the order 1, 3,
+5 to 15, then 14, 12 down to 2, so that it never jumps by more than two levels and half the
+comparators come from a high decision and half from a low one. Each level takes one conversion a
+round, plus that comparator's own search offset, which starts at zero. After the comparator's
+decision its offset moves down when it decided high and up when it decided low, by 32 mV in the first
+round and half as much in each of the next, so seven rounds (105 conversions) bracket every trip point
+within 1 mV over +-64 mV of its level. The search runs as one transient: each offset is a capacitor
+charged by a behavioural current source in a window after the decision, and the input is the sum of
+the fifteen levels and offsets, each gated by its own slot. A comparator of falling slope would
+otherwise run away from its level, so each comparator's polarity is taken in the last lead
+conversion, where the input lies below every level, and reverses its steps.
+
+``leoci.characterise.search_parameters`` reads the record. For each comparator it takes the input at
+the sampling instant, the second-stage output at the strobe and the decision of its seven
+conversions. A straight line through the outputs gives the trip point before the latch and the chain
+gain, and the highest input decided low and the lowest decided high give the whole trip point, their
+midpoint, within half the bracket. A decision above the bracket of the others, a comparator that
+decided the same way in every round, or an input beyond the span stops the run. The latch offset at
+the latch's own input follows as the chain gain times the whole trip point less the trip point
+before the latch. The model benches print every comparator's three trip points and chain gain, and
+the sigma and worst magnitude of each term over the fifteen comparators.
+
 Parameters
 ----------
 
@@ -94,18 +122,18 @@ below, at the corner and mismatch sample of the run, and no numbers are kept in 
      - Meaning
      - Block simulation
    * - trip_offset k, chain_gain k
-     - trip point of comparator k less its ideal level, input-referred, and the slope of its latch
-       input against the converter input at the strobe
-     - ``benches/char_chain.sp``: the whole converter (front end extracted, no encoder) at the sixteen
-       mid-step inputs; the second-stage outputs at each strobe, a cubic through the four to six
-       inputs nearest the level
+     - trip point of comparator k before its latch less its ideal level, input-referred, and the
+       slope of its latch input against the converter input at the strobe
+     - ``benches/char_search.sp``: the whole converter (front end extracted, no encoder) in the
+       comparator search below; a straight line through the second-stage outputs at the strobe of the
+       comparator's own seven conversions
    * - latch_offset k
-     - input offset of latch k at the second-stage output common mode
-     - ``benches/char_latch.sp``: fifteen latches with bias and clock generator, a 4 mV staircase from
-       -64 to +64 mV through 3.4 kOhm
+     - offset of latch k at its own input in the converter, from the whole trip point and the two
+       above: chain gain times the whole trip point less the trip point before the latch
+     - ``benches/char_search.sp``, the decisions of the same conversions
    * - sample_delay_ps, strobe_delay_ps, latch_delay_ps, clkd_delay_ps
      - falling clk edge to the end of phi1, to the strobe and to CLKD, and strobe to T
-     - ``benches/char_chain.sp``, medians over its conversions
+     - ``benches/char_search.sp``, medians over its conversions
    * - wake_ns
      - bias settling after power-down release
      - ``benches/startup.sp``, the start-up row's deck

@@ -11,15 +11,17 @@ from .characterise import (
     COMPARATORS,
     ROOT,
     SimulationError,
-    chain_parameters,
     compose_deck,
-    latch_offsets,
+    finish_ngspice,
     printed_figure,
     run_ngspice,
+    start_ngspice,
+    search_parameters,
     sign_off_environment,
 )
 from .linearity import LSB
 from .post import two_way_ramp_figures
+from .split import switch_off
 from .records import LATENCY, RecordError, conversions, read_record
 from .spectrum import code_voltages, enob, read_codes, sndr_db
 
@@ -27,14 +29,9 @@ COUNT = 4096
 CYCLES = 1949
 SOURCES = ("model/leoci_model.sv", "rtl/leoci_encoder.sv")
 
-# chain deck: lead conversions, conversions at each input, and the first read, the last
-# conversion at the first input; latch staircase
-CHAIN_LEAD = 5
-CHAIN_REPEATS = 1
-CHAIN_FIRST_SAMPLE = 2e-9 + 1e-9 + CHAIN_LEAD * 4e-9 - CHAIN_REPEATS * 4e-9
-LATCH_FIRST = 19e-9
-LATCH_STEP = 4e-9
-LATCH_STEPS = 33
+# search deck: lead conversions, then the first sampling clock edge of the search
+SEARCH_LEAD = 5
+SEARCH_FIRST_SAMPLE = 2e-9 + 1e-9 + SEARCH_LEAD * 4e-9 + 1e-9
 
 
 def characterise(environment):
@@ -42,27 +39,23 @@ def characterise(environment):
     folder = environment["folder"]
     header, netlist, vdd = environment["header"], environment["netlist"], environment["vdd"]
 
-    deck = compose_deck(ROOT / "benches/char_chain.sp", header, netlist, {"lead": CHAIN_LEAD, "repeats": CHAIN_REPEATS})
-    run_ngspice(deck, folder, "chain", expect=["chain.dat"])
-    chain = chain_parameters(folder / "chain.dat", vdd, CHAIN_FIRST_SAMPLE, CHAIN_REPEATS)
+    deck = compose_deck(ROOT / "benches/char_search.sp", header, netlist, {"lead": SEARCH_LEAD})
+    run_ngspice(deck, folder, "search", expect=["search.dat"])
+    chain = search_parameters(folder / "search.dat", vdd, SEARCH_FIRST_SAMPLE)
 
     # the bias after power-down release, from the start-up row's own deck
     log = run_ngspice(compose_deck(ROOT / "benches/startup.sp", header, netlist), folder / "startup", "startup")
     chain["wake_ns"] = printed_figure(log, "settle_ns")
-
-    deck = compose_deck(ROOT / "benches/char_latch.sp", header, netlist, {"vcm": f"{chain['output_common_mode']:.4f}"})
-    run_ngspice(deck, folder, "latch", expect=["latch.dat"])
-    latches = latch_offsets(folder / "latch.dat", vdd, LATCH_FIRST, LATCH_STEP, LATCH_STEPS)
 
     amplifier_folder = folder / "amplifiers"
     log = run_ngspice(compose_deck(ROOT / "benches/char_amps.sp", header, netlist), amplifier_folder, "amps",
                       expect=["fe_transfer.dat", "s2_transfer.dat"])
     amplifiers = read_amplifiers(amplifier_folder)
 
-    return chain, latches, amplifiers
+    return chain, amplifiers
 
 
-def write_parameters(path, chain, latches, amplifiers):
+def write_parameters(path, chain, amplifiers):
     lines = []
     for name in ("sample_delay_ps", "strobe_delay_ps", "latch_delay_ps", "clkd_delay_ps", "wake_ns"):
         lines.append(f"{name} {chain[name]:.6g}")
@@ -73,7 +66,7 @@ def write_parameters(path, chain, latches, amplifiers):
     for k in range(COMPARATORS):
         lines.append(f"trip_offset {k + 1} {chain['trip_offset'][k]:.6g}")
         lines.append(f"chain_gain {k + 1} {chain['chain_gain'][k]:.6g}")
-        lines.append(f"latch_offset {k + 1} {latches[k]:.6g}")
+        lines.append(f"latch_offset {k + 1} {chain['latch_offset'][k]:.6g}")
     for name in ("fe_transfer", "s2_transfer"):
         for vin, vout in amplifiers[name]:
             lines.append(f"{name} {vin:.6g} {vout:.6g}")
@@ -98,22 +91,36 @@ def run_model(folder, bench, seed, plusargs, parameters=None):
     return text
 
 
-def characterisation_figures(chain, latches, amplifiers):
+def _sigma_worst(name, values, figures):
+    figures[f"{name}_sigma_mv"] = 1e3 * float(np.std(values))
+    figures[f"{name}_worst_mv"] = 1e3 * float(np.max(np.abs(values)))
+
+
+def characterisation_figures(chain, amplifiers):
+    """In-place terms of the offset budget, and the figures the model takes from the blocks."""
     gains = chain["chain_gain"]
-    return {
-        "trip_offset_worst_mv": 1e3 * float(np.max(np.abs(chain["trip_offset"]))),
-        "trip_offset_sigma_mv": 1e3 * float(np.std(chain["trip_offset"])),
+    figures = {}
+    _sigma_worst("trip_offset", chain["trip_offset"], figures)
+    _sigma_worst("whole_offset", chain["whole_offset"], figures)
+    _sigma_worst("latch_offset", chain["latch_offset"], figures)
+    _sigma_worst("latch_referred", chain["latch_offset"] / gains, figures)
+    figures.update({
         "chain_gain_min": float(np.min(gains)),
         "chain_gain_max": float(np.max(gains)),
-        "latch_offset_sigma_mv": 1e3 * float(np.std(latches)),
-        "latch_offset_worst_mv": 1e3 * float(np.max(np.abs(latches))),
-        "repeat_spread_mv": 1e3 * float(np.max(chain["repeat_spread"])),
+        "search_resolution_mv": 1e3 * float(np.max(chain["resolution"])),
         "latch_disagreements": chain["latch_disagreements"],
+        "output_common_mode_v": chain["output_common_mode"],
         "strobe_delay_ps": chain["strobe_delay_ps"],
         "wake_ns": chain["wake_ns"],
         "noise_slice_uv": amplifiers["noise_slice_uv"],
         "noise_comparator_uv": amplifiers["noise_comparator_uv"],
-    }
+    })
+    for k in range(COMPARATORS):
+        figures[f"c{k + 1:02d}_before_mv"] = 1e3 * float(chain["trip_offset"][k])
+        figures[f"c{k + 1:02d}_whole_mv"] = 1e3 * float(chain["whole_offset"][k])
+        figures[f"c{k + 1:02d}_latch_mv"] = 1e3 * float(chain["latch_offset"][k])
+        figures[f"c{k + 1:02d}_gain"] = float(gains[k])
+    return figures
 
 
 def seed():
@@ -124,10 +131,10 @@ def prepare():
     """Block simulations of this run, written as the model's parameter file."""
     environment = sign_off_environment()
     folder = environment["folder"]
-    chain, latches, amplifiers = characterise(environment)
+    chain, amplifiers = characterise(environment)
     parameters = folder / "leoci_parameters.txt"
-    write_parameters(parameters, chain, latches, amplifiers)
-    return environment, parameters, characterisation_figures(chain, latches, amplifiers)
+    write_parameters(parameters, chain, amplifiers)
+    return environment, parameters, characterisation_figures(chain, amplifiers)
 
 
 def sndr_command():
@@ -144,11 +151,11 @@ def sndr_command():
 
 
 def agreement_command():
-    environment, parameters, characterised = prepare()
-    folder = environment["folder"]
+    environment = sign_off_environment()
 
-    # transistor ramp: the deck of the ramp row, with the encoder compiled here
-    transistor = folder / "transistor"
+    # transistor ramp: the deck of the ramp row, with the encoder compiled here. it runs beside the
+    # block simulations, which do not depend on it, so the bench takes about the ramp's time alone.
+    transistor = environment["folder"] / "transistor"
     transistor.mkdir(parents=True, exist_ok=True)
     encoder = transistor / "leoci_encoder.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(encoder), str(ROOT / "rtl/leoci_encoder.sv")],
@@ -157,7 +164,15 @@ def agreement_command():
         raise SimulationError(f"iverilog failed on the encoder: {compiled.stderr.strip()}")
     deck = compose_deck(ROOT / "benches/ramp.sp", environment["header"], environment["netlist"])
     deck = deck.replace(str(ROOT / "build/leoci_encoder.vvp"), str(encoder))
-    run_ngspice(deck, transistor, "ramp", expect=["ramp.dat"])
+    ramp = start_ngspice(deck, transistor, "ramp")
+    try:
+        environment, parameters, characterised = prepare()
+    except BaseException:
+        ramp[0].kill()
+        ramp[0].wait()
+        raise
+    finish_ngspice(ramp, expect=["ramp.dat"])
+    folder = environment["folder"]
     measured = two_way_ramp_figures(conversions(read_record(transistor / "ramp.dat"), LATENCY, after=20e-9))
 
     run_model(folder, "ramp_tb", seed(), [f"+leoci_parameters={parameters}", "+record=model_ramp.dat"])
@@ -200,15 +215,39 @@ def records_command():
     return figures
 
 
+def split_command(cell, devices):
+    """The search alone, on a diagnostic copy of the netlist with one block's mismatch switched off."""
+    environment = sign_off_environment()
+    folder = environment["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "split.spice"
+    netlist.write_text(switch_off(environment["netlist"].read_text(), cell, set(devices) if devices else None))
+    deck = compose_deck(ROOT / "benches/char_search.sp", environment["header"], netlist, {"lead": SEARCH_LEAD})
+    run_ngspice(deck, folder, "search", expect=["search.dat"])
+    chain = search_parameters(folder / "search.dat", environment["vdd"], SEARCH_FIRST_SAMPLE)
+    chain["wake_ns"] = 0.0
+    figures = characterisation_figures(chain, {"noise_slice_uv": 0.0, "noise_comparator_uv": 0.0})
+    for name in ("wake_ns", "noise_slice_uv", "noise_comparator_uv"):
+        del figures[name]
+    return figures
+
+
 COMMANDS = {"sndr": sndr_command, "agreement": agreement_command, "records": records_command}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m leoci.bench", description="model benches run by signoff")
-    parser.add_argument("bench", choices=sorted(COMMANDS))
+    parser.add_argument("bench", choices=sorted(COMMANDS) + ["split"])
+    parser.add_argument("cell", nargs="?", help="split: the cell whose mismatch is switched off")
+    parser.add_argument("devices", nargs="*", help="split: only these devices of the cell")
     options = parser.parse_args(arguments)
+    if (options.bench == "split") != (options.cell is not None):
+        parser.error("a cell is given to split, and only to split")
     try:
-        figures = COMMANDS[options.bench]()
+        if options.bench == "split":
+            figures = split_command(options.cell, options.devices)
+        else:
+            figures = COMMANDS[options.bench]()
     except (RecordError, SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

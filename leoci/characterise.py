@@ -68,24 +68,35 @@ def _drop_parameters(line, names):
     return " ".join([words[0]] + kept)
 
 
-def run_ngspice(deck_text, folder, name, expect=()):
+def start_ngspice(deck_text, folder, name):
+    """Start ngspice on a deck in its own folder; finish_ngspice waits for it and checks its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    return process, deck, log
+
+
+def finish_ngspice(started, expect=()):
+    process, deck, log = started
+    status = process.wait()
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice stopped with status {result.returncode} on {deck} (see {log})")
+    if status != 0:
+        raise SimulationError(f"ngspice stopped with status {status} on {deck} (see {log})")
     for marker in ("Error:", "error:", "Timestep too small", "timestep too small"):
         if marker in text:
             raise SimulationError(f"ngspice reported '{marker}' on {deck} (see {log})")
     for path in expect:
-        if not (folder / path).exists():
+        if not (deck.parent / path).exists():
             raise SimulationError(f"{deck} wrote no {path} (see {log})")
     return text
+
+
+def run_ngspice(deck_text, folder, name, expect=()):
+    return finish_ngspice(start_ngspice(deck_text, folder, name), expect)
 
 
 def crossings(time, signal, threshold, rising=True):
@@ -102,8 +113,14 @@ def _after(edges, moments):
     return moments[position[keep]] - edges[keep]
 
 
-def chain_parameters(path, supply, first_sample, repeats=2, levels=16):
-    """Trip points, chain gains and timing from the chain record (benches/char_chain.sp)."""
+# comparators in the order of the search deck's slots (benches/char_search.sp)
+SEARCH_ORDER = (1, 3, 5, 7, 9, 11, 13, 15, 14, 12, 10, 8, 6, 4, 2)
+SEARCH_ROUNDS = 7
+SEARCH_SPAN = 0.064
+
+
+def converter_conversions(path, supply, first_sample, count):
+    """Sampled input, second-stage outputs at the strobe, decisions and timing of a converter record."""
     columns = ("time", "vin", "clk", "clkd", "phi1", "strobe", "cm8")
     columns += tuple(f"z{k}" for k in range(1, COMPARATORS + 1)) + tuple(f"q{k}" for k in range(1, COMPARATORS + 1))
     record = read_record(path, columns)
@@ -115,18 +132,20 @@ def chain_parameters(path, supply, first_sample, repeats=2, levels=16):
     strobes = crossings(time, record["strobe"], half, rising=True)
     clkd_falls = crossings(time, record["clkd"], half, rising=False)
     clock_falls = clock_falls[clock_falls >= first_sample]
-    if len(clock_falls) < levels * repeats:
-        raise RecordError(f"{path}: {len(clock_falls)} conversions, {levels * repeats} needed")
-    clock_falls = clock_falls[: levels * repeats]
+    if len(clock_falls) < count:
+        raise RecordError(f"{path}: {len(clock_falls)} conversions, {count} needed")
+    clock_falls = clock_falls[:count]
 
     sample_times = clock_falls + np.median(_after(clock_falls, phi1_falls))
     strobe_times = clock_falls + _after(clock_falls, strobes)
     if len(strobe_times) != len(clock_falls):
         raise RecordError(f"{path}: a conversion has no strobe")
+    decision_times = strobe_times + 0.9e-9
+    if decision_times[-1] > time[-1]:
+        raise RecordError(f"{path}: the record ends before the last decision")
 
-    inputs = np.interp(sample_times, time, record["vin"])
     outputs = np.array([np.interp(strobe_times, time, record[f"z{k}"]) for k in range(1, COMPARATORS + 1)])
-    decisions = np.array([np.interp(strobe_times + 0.9e-9, time, record[f"q{k}"]) > half for k in range(1, COMPARATORS + 1)])
+    decisions = np.array([np.interp(decision_times, time, record[f"q{k}"]) > half for k in range(1, COMPARATORS + 1)])
 
     # latch delay: strobe to each output edge in the same conversion
     delays = []
@@ -138,80 +157,68 @@ def chain_parameters(path, supply, first_sample, repeats=2, levels=16):
     if not delays:
         raise RecordError(f"{path}: no latch output changes after a strobe")
 
-    levels_in = inputs.reshape(levels, repeats)
-    expected = (np.arange(levels) - 7.5) * LSB
-    if np.max(np.abs(levels_in[:, -1] - expected)) > 2e-3:
-        raise RecordError(f"{path}: sampled inputs are not the sixteen mid-steps")
-
-    trips, gains, spread = [], [], []
-    for k, ideal in enumerate(ideal_levels(), 1):
-        trip_each = []
-        for repeat in range(repeats):
-            points = levels_in[:, repeat]
-            values = outputs[k - 1].reshape(levels, repeats)[:, repeat]
-            trip, gain = _trip_point(points, values, ideal, k, path)
-            trip_each.append((trip, gain))
-        trips.append(trip_each[-1][0] - ideal)
-        gains.append(trip_each[-1][1])
-        spread.append(max(t for t, _ in trip_each) - min(t for t, _ in trip_each))
-
     # the latch should follow the sign of its input wherever that input is large
     large = np.abs(outputs) > 0.05
-    disagreements = int(np.sum(large & ((outputs > 0) != decisions)))
-
     return {
-        "trip_offset": np.array(trips),
-        "chain_gain": np.array(gains),
-        "repeat_spread": np.array(spread),
+        "inputs": np.interp(sample_times, time, record["vin"]),
+        "outputs": outputs,
+        "decisions": decisions,
         "sample_delay_ps": 1e12 * float(np.median(sample_times - clock_falls)),
         "strobe_delay_ps": 1e12 * float(np.median(strobe_times - clock_falls)),
         "latch_delay_ps": 1e12 * float(np.median(delays)),
         "clkd_delay_ps": 1e12 * float(np.median(_after(clock_falls, clkd_falls))),
         "output_common_mode": float(np.median(np.interp(strobe_times, time, record["cm8"]))),
-        "latch_disagreements": disagreements,
+        "latch_disagreements": int(np.sum(large & ((outputs > 0) != decisions))),
     }
 
 
-def _trip_point(points, values, ideal, comparator, path):
-    near = np.abs(points - ideal) < 2.6 * LSB
-    x, y = points[near] - ideal, values[near]
-    if len(x) < 4:
-        raise RecordError(f"{path}: comparator {comparator} has {len(x)} points near its level")
-    below, above = y[x < 0], y[x > 0]
-    if not len(below) or not len(above) or below[-1] * above[0] >= 0:
-        raise RecordError(f"{path}: comparator {comparator} does not cross zero next to its level")
-    coefficients = np.polyfit(x, y, 3)
-    roots = np.roots(coefficients)
-    real = roots[np.abs(roots.imag) < 1e-12].real
-    real = real[np.abs(real) <= LSB / 2 + 1e-9]
-    if len(real) != 1:
-        raise RecordError(f"{path}: comparator {comparator} has {len(real)} trip points next to its level")
+def search_parameters(path, supply, first_sample, order=SEARCH_ORDER, rounds=SEARCH_ROUNDS, span=SEARCH_SPAN):
+    """Each comparator's trip points and chain gain from the search record (benches/char_search.sp).
 
-    # a falling slope is a comparator wired the wrong way round, which the model keeps
-    slope = np.polyval(np.polyder(coefficients), real[0])
-    return ideal + real[0], float(slope)
+    The trip point before the latch and the chain gain come from a straight line through the
+    second-stage output at the strobe, the whole trip point from the decisions that bracket it, and
+    the latch offset in place, at the latch input, from the two.
+    """
+    if sorted(order) != list(range(1, COMPARATORS + 1)):
+        raise ValueError("the search order must name every comparator once")
+    found = converter_conversions(path, supply, first_sample, rounds * COMPARATORS)
+    inputs, outputs, decisions = found["inputs"], found["outputs"], found["decisions"]
 
+    before, gains, whole, widths = [], [], [], []
+    for k, ideal in enumerate(ideal_levels(), 1):
+        slots = np.arange(order.index(k), rounds * COMPARATORS, COMPARATORS)
+        x = inputs[slots] - ideal
+        if np.max(np.abs(x)) > span:
+            raise RecordError(f"{path}: comparator {k} was driven {1e3 * np.max(np.abs(x)):.1f} mV from its level, "
+                              f"beyond the {1e3 * span:.0f} mV of the search")
+        slope, intercept = np.polyfit(x, outputs[k - 1, slots], 1)
+        if abs(slope) < 0.1:
+            raise RecordError(f"{path}: comparator {k} has a chain gain of {slope:.3f} near its level")
 
-def latch_offsets(path, supply, first_step, step_time, steps):
-    """Trip point of each latch from the staircase record (benches/char_latch.sp)."""
-    columns = ("time", "vd", "strobe") + tuple(f"q{k}" for k in range(1, COMPARATORS + 1))
-    record = read_record(path, columns)
-    time = record["time"]
-    half = supply / 2
-    strobes = crossings(time, record["strobe"], half, rising=True)
-    strobes = strobes[strobes > first_step]
-    if len(strobes) < steps:
-        raise RecordError(f"{path}: {len(strobes)} strobes in the staircase, {steps} needed")
-    strobes = strobes[:steps]
-    inputs = np.interp(strobes, time, record["vd"])
-    offsets = []
-    for k in range(1, COMPARATORS + 1):
-        decided = np.interp(strobes + 0.9e-9, time, record[f"q{k}"]) > half
-        changes = np.flatnonzero(decided[1:] != decided[:-1])
-        if len(changes) != 1 or decided[0] or not decided[-1]:
-            raise RecordError(f"{path}: latch {k} does not trip once inside the staircase")
-        offsets.append((inputs[changes[0]] + inputs[changes[0] + 1]) / 2)
-    return np.array(offsets)
+        # a falling slope is a comparator wired the wrong way round, which the model keeps
+        above = decisions[k - 1, slots] == (slope > 0)
+        if above.all() or not above.any():
+            raise RecordError(f"{path}: comparator {k} decided the same way in every step of the search")
+        lower, upper = np.max(x[~above]), np.min(x[above])
+        if lower >= upper:
+            raise RecordError(f"{path}: comparator {k} decided above its trip point at {1e3 * upper:.2f} mV "
+                              f"and below it at {1e3 * lower:.2f} mV")
+        before.append(-intercept / slope)
+        gains.append(slope)
+        whole.append((lower + upper) / 2)
+        widths.append(upper - lower)
+
+    before, gains, whole = np.array(before), np.array(gains), np.array(whole)
+    found.update({
+        "trip_offset": before,
+        "chain_gain": gains,
+        "whole_offset": whole,
+        "latch_offset": gains * (whole - before),
+        "resolution": np.array(widths),
+    })
+    for name in ("inputs", "outputs", "decisions"):
+        del found[name]
+    return found
 
 
 def sign_off_environment():
