@@ -146,12 +146,64 @@ eight cores, about 37 minutes. The eleven ramps (nine for the linearity rows, ra
 in agreement) are 11 of the 40 runs and 70% of the CPU time, and a 2-core machine would need about
 100 minutes for them alone.
 
+Cost after the offset work
+--------------------------
+
+The clean-clone run of ``.ci/run`` on 1e4919e (2026-12-21, empty HOME, the machine otherwise idle)
+took 68.4 minutes (4105 s) and 387.4 CPU-minutes (385.4 user, 2.0 system) on 8 cores, over the bound
+of 60 minutes and 300 CPU-minutes: the spec check of the converter 3536 s and its faults 514 s. Both
+sign-off runs ended SIGNOFF PASS, every row met and every fault caught. Run-minutes of the same run, eight runs at a
+time, against the run on 4d02634:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run before
+     - Minutes a run now
+   * - ramp
+     - 9
+     - 18.2 to 20.4
+     - 19.7 to 21.3
+   * - sndr
+     - 10, and 1 for its fault
+     - 5.1 to 5.8
+     - 9.8 to 12.9
+   * - agreement
+     - 1
+     - 23.4
+     - 11.3 to its search, the ramp beside it about 20
+   * - codes
+     - 3
+     - 5.0
+     - 6.8 to 7.1
+   * - power
+     - 1
+     - 3.7
+     - 5.7
+   * - wakeup
+     - 3
+     - 2.3
+     - 2.9 to 3.2
+
+Two things add to it. The comparator search costs 8.8 CPU-minutes alone at typical (111 conversions,
+a copy of the run's deck with and without ``rshunt``, 8.8 minutes both), against about 3.5 for the
+chain and latch decks it replaced, in each of the eleven runs of the model benches. And every converter
+bench costs more a conversion with the short latch mirrors, PHI2D and the new second stage: 4.8 s a
+conversion in the search against 3.5 s before, and 10 to 50% more in codes, power and the ramps,
+although the ramps now have 6% fewer conversions. The cause of the slower conversions was not
+traced. The largest whole trip point of the run is 17.5 mV, so a search of six rounds over +-32 mV
+(96 conversions) would hold every comparator, and the two short block decks of the model bench can
+run beside the search; both were written but not run in a clean clone, and are not in the project.
+The bound is listed in ``signoff/pending``.
+
 Comparator search and ramp span
 -------------------------------
 
 The model benches' comparator search (``benches/char_search.sp``, 111 conversions) replaced the chain
 deck (23 conversions) and the separate latch deck, so each run of ``sndr`` and ``agreement`` costs
-about 2.5 minutes more. Three changes pay for part of it:
+about 5 CPU-minutes more (previous section). Three changes pay for part of it:
 
 - The search deck asks ngspice for a 200 ps output step. At 50 ps the output step also bounds the
   time step, and the run took 15527 time points against 13079 at 200 ps with the same whole trip

@@ -49,7 +49,8 @@ Block diagram
      - current-mirror-input latch, precharged second latch, NAND hold
    * - ``leoci_clkgen``
      - 1
-     - power-down gate, non-overlapping phases, offset-phase taps, strobe delay, logic clock
+     - power-down gate, non-overlapping phases, offset-phase taps, strobe delay, late phi2 for the
+       latch equalizers, logic clock
    * - ``leoci_bias``
      - 1
      - constant-gm cell on rppd with start-up and power-down
@@ -129,7 +130,7 @@ falling CLK edge after its release.
 Performance
 -----------
 
-Every figure below comes from the clean-clone run of ``.ci/run`` on 4d02634 (2026-12-21), which ran
+Every figure below comes from the clean-clone run of ``.ci/run`` on 1e4919e (2026-12-21), which ran
 ``signoff run`` on ``signoff/leoci.toml`` and on ``signoff/frontend.toml``. The source says what was
 simulated: transistors with the front end from its extraction and the other analog blocks from their
 schematics with junction areas and estimated wire loads, the real-number model in the state described
@@ -154,15 +155,15 @@ is missed.
      - transistors, extracted front end
    * - DNL
      - 0.5 LSB
-     - 0.631 LSB
-     - slow_cold, sample 2
-     - -0.131 LSB, unmet
+     - 0.450 LSB
+     - fast_hot, sample 2
+     - 0.050 LSB
      - transistors, extracted front end
    * - INL
      - 0.5 LSB
-     - 0.667 LSB
-     - slow_cold, sample 2
-     - -0.167 LSB, unmet
+     - 0.305 LSB
+     - slow_cold, sample 3
+     - 0.195 LSB
      - transistors, extracted front end
    * - missing codes
      - 0
@@ -172,21 +173,21 @@ is missed.
      - transistors, extracted front end
    * - SNDR, 118.96 MHz at -1 dBFS
      - 23 dB
-     - 23.11 dB
-     - fast_hot, sample 3
-     - 0.11 dB, on the model as it stands
+     - 23.78 dB
+     - typical, sample 3
+     - 0.78 dB, on the model as it stands
      - model
    * - SNDR at 119 MHz, typical without mismatch (project row)
      - 23 dB
-     - 24.20 dB
+     - 24.02 dB
      - typical
-     - 1.20 dB
+     - 1.02 dB
      - model
    * - model against transistors, transition levels
      - 0.15 LSB
-     - 0.125 LSB
+     - 0.0625 LSB
      - typical
-     - 0.025 LSB
+     - 0.0875 LSB
      - model and transistors
    * - wake-up, power-down release to the right code
      - 40 ns
@@ -196,15 +197,15 @@ is missed.
      - transistors, extracted front end
    * - analog power at 250 MS/s
      - 4.5 mW
-     - 3.29 mW
+     - 3.28 mW
      - typical
-     - 1.21 mW
+     - 1.22 mW
      - transistors, extracted front end
    * - analog current in power-down, clock running
      - 5 uA
-     - 1.82 uA
+     - 1.93 uA
      - fast_hot
-     - 3.18 uA
+     - 3.07 uA
      - transistors, extracted front end
    * - input capacitance per side, sampling phase
      - 350 fF
@@ -220,21 +221,21 @@ is missed.
      - extracted layout
    * - front-end phase margin
      - 60 deg
-     - 106.4 deg
+     - 106.3 deg
      - fast_hot
-     - 46.4 deg
+     - 46.3 deg
      - transistors, extracted wiring loads
    * - second-stage phase margin
      - 60 deg
-     - 103.1 deg
+     - 97.5 deg
      - fast_hot
-     - 43.1 deg
+     - 37.5 deg
      - transistors, extracted wiring loads
    * - bias start-up
      - 20 ns
-     - 6.07 ns
-     - slow_cold
-     - 13.9 ns
+     - 6.00 ns
+     - fast_hot
+     - 14.0 ns
      - transistors
    * - logic bench failures
      - 0
@@ -262,37 +263,36 @@ is missed.
      - routed logic
    * - rising and falling transition levels agree (project row)
      - within one step
-     - every sample, largest difference 0.067 LSB
-     - slow_cold
-     - 0.058 LSB
+     - every sample
+     - every corner
+     - -
      - transistors, extracted front end
    * - DNL at 350 MS/s (stretch, no mismatch)
      - 0.5 LSB
-     - 0.039 LSB
+     - 0.049 LSB
      - typical
-     - 0.461 LSB
+     - 0.451 LSB
      - transistors, extracted front end
 
-DNL by mismatch sample is 0.549, 0.593 and 0.307 LSB at typical, 0.600, 0.631 and 0.333 LSB at
-slow_cold, and 0.394, 0.587 and 0.324 LSB at fast_hot, and INL 0.443, 0.647 and 0.582, 0.514, 0.667
-and 0.515, and 0.364, 0.608 and 0.586 LSB. SNDR by sample is 23.59, 23.52 and 23.59 dB at typical,
-23.51, 23.79 and 23.77 dB at slow_cold, and 23.59, 23.30 and 23.11 dB at fast_hot. An ideal 4-bit
+DNL by mismatch sample is 0.257, 0.369 and 0.284 LSB at typical, 0.276, 0.339 and 0.322 LSB at
+slow_cold, and 0.184, 0.450 and 0.260 LSB at fast_hot, and INL 0.177, 0.204 and 0.240, 0.267, 0.217
+and 0.305, and 0.175, 0.234 and 0.234 LSB. SNDR by sample is 23.84, 23.83 and 23.78 dB at typical,
+24.04, 23.93 and 23.94 dB at slow_cold, and 24.11, 24.09 and 23.81 dB at fast_hot. An ideal 4-bit
 quantizer gives 24.29 dB on the same record. Without mismatch at typical every trip point before the
-latch lies within 1.76 mV of its level (project row ``systematic_trip``, bench ``agreement``), so the
-DNL and INL misses come from the random comparator offsets, about twice the budget; their analysis and
-the attempts made are in the design failures.
+latch lies within 1.81 mV of its level (project row ``systematic_trip``, bench ``agreement``). The
+comparator offsets measured in place at every corner and sample, and their split by block, are in the
+latch notes (Offset in the converter).
 
-The model reads each comparator's trip point, chain gain and latch offset and the transfers of the
-two amplifier stages from block simulations at the corner and sample of its run. Its twelve scalar
-parameters are not loaded. Icarus 13 runs only the first branch of the ``case`` on the parameter name,
-printing "VVP ERROR: %cmp/u operand width mismatch" and exiting 0, so every scalar is written into the
-sample delay and the other eleven keep their typed-in defaults (k1 0.52, A1 2.2, strobe delay
-1050 ps, latch delay 400 ps, both noise figures 0). The model therefore runs on typed-in defaults with
-no noise, and the SNDR figures above are those of the model in this state. The ``.noise`` estimate of
-the amplifiers, 0.69 to 0.96 mV a slice and 0.71 to 1.12 mV a comparator referred to the input, is
-not in them, and neither are latch noise and clock jitter. The model's latch offsets come from a deck
-of fifteen latches of its own, driven through a typed-in 3.4 kOhm source, and not from the
-converter's latches.
+The model takes each comparator's trip point before the latch, chain gain and latch offset from the
+comparator search in the converter and the transfers of the two amplifier stages from block
+simulations at the corner and sample of its run. Its twelve scalar parameters are not loaded. Icarus
+13 runs only the first branch of the ``case`` on the parameter name, printing "VVP ERROR: %cmp/u
+operand width mismatch" and exiting 0, so every scalar is written into the sample delay and the other
+eleven keep their typed-in defaults (k1 0.52, A1 2.2, strobe delay 1050 ps, latch delay 400 ps, both
+noise figures 0). The model therefore runs on typed-in defaults with no noise, and the SNDR figures
+above are those of the model in this state. The ``.noise`` estimate of the amplifiers, 0.61 to
+0.84 mV a slice and 0.65 to 0.95 mV a comparator referred to the input (same run), is not in them,
+and neither are latch noise and clock jitter.
 
 The chain's small-signal figures at the strobe instant (bench ``stability``, extracted front end,
 ``signoff sim signoff/leoci.toml stability`` on 2026-12-21):

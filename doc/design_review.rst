@@ -219,10 +219,13 @@ with their cover. The numbers are those of the plan's review table.
        on its diode nodes, which lagged the input by about 0.4 ns and still carried the second stage's
        early phi2 transient at the strobe, -14 to +15 mV at the latch input without any mismatch. The
        mirrors went to 0.3 um (ratio 5), the equalizer is held into phi2 by PHI2D, and the second stage
-       takes its whole drop on its loads (finding 29). At typical the latch offsets in place are 4.9 and
-       7.2 mV and the whole trip points 4.4 and 4.7 mV one sigma in two samples, with chain gains of 2.03
-       to 2.68 (latch notes, Offset in the converter).
-     - bench ``sndr`` prints every comparator's terms; rows ``dnl``, ``inl`` and ``sndr``
+       takes its whole drop on its loads (finding 29). The whole trip points spread 3.7 to 7.7 mV one
+       sigma over the nine samples and DNL and INL are 0.450 and 0.305 LSB at worst, both rows met. The
+       latch offset in place meets its 6 mV in two of the nine samples (up to 11.6 mV at slow_cold), and
+       the chain gain with mismatch falls to 1.92 (latch notes, Offset in the converter, and the pending
+       list).
+     - clean-clone ``.ci/run`` on 1e4919e; bench ``sndr`` prints every comparator's terms; rows ``dnl``,
+       ``inl`` and ``sndr``
    * - 25
      - The amplifier pairs were single 8 um fingers in separate guard rings 6 um apart against ng=4 in
        the schematic, and the switches single fingers, so the extracted devices were not the simulated

@@ -232,6 +232,9 @@ The attempts so far:
    * - front end redrawn as five identical tiles, offset switch 2 um, neutralization 1.45 um
      - 0.631 LSB (slow_cold, sample 2), INL 0.667 LSB
      - ``signoff sim signoff/leoci.toml ramp --samples 3``, 2026-12-20
+   * - latch with 0.3 um mirrors of ratio 5 and PHI2D, second stage with its whole drop on its loads
+     - 0.450 LSB (fast_hot, sample 2), INL 0.305 LSB; both rows met
+     - clean-clone ``.ci/run`` on 1e4919e, 2026-12-21
 
 A ramp window from -170 to -30 mV at 1/16 LSB a conversion on the extracted front end at typical
 without mismatch (a scratch deck through ``signoff sim``) put T5, T6 and T7 at -145, -92 and -42 mV,
@@ -262,7 +265,9 @@ point before the latch lies within 1.76 mV of its level (bench ``agreement``) an
 gives DNL 0.083 LSB. With mismatch the largest DNL stays at 0.63 LSB, because the random terms are
 unchanged: in the model bench's block runs the trip points before the latch spread 2.8 to 4.9 mV and
 the latch offsets 4.6 to 11.6 mV one sigma, and the chain gains in place are 1.49 to 2.33. Halving the
-latch offset in place is the next change.
+latch offset in place is the next change. It was made: the search in the converter found the lag of
+the latch's diode nodes (Latch deciding on the second stage's early phi2 transient), and the last row
+of the table above meets both rows.
 
 Latch deciding on the second stage's early phi2 transient
 ---------------------------------------------------------

@@ -133,7 +133,49 @@ signoff/leoci.toml sndr --corner typical --samples 2`` (2026-12-21, extracted fr
 
 Without mismatch the latch offsets still run from -6.8 mV at comparator 1 to +5.3 mV at comparator
 15, the part of the second stage's early phi2 transient that the diode nodes keep at the strobe.
-The runs at slow_cold and fast_hot are those of the sign-off run (datasheet).
+
+The same terms at every corner come from the model bench runs of the clean-clone sign-off run of
+.ci/run on 1e4919e (2026-12-21), one sigma over the fifteen comparators of each mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - latch at its input (mV)
+     - latch at the converter input (mV)
+     - before the latch (mV)
+     - whole trip point (mV)
+     - chain gain
+   * - typical, 1 / 2 / 3
+     - 4.94 / 7.21 / 7.15
+     - 2.33 / 2.83 / 3.12
+     - 3.96 / 3.56 / 3.06
+     - 4.40 / 4.74 / 4.80
+     - 2.03 to 2.68
+   * - slow_cold, 1 / 2 / 3
+     - 9.79 / 10.25 / 11.62
+     - 4.86 / 3.90 / 5.15
+     - 4.71 / 4.27 / 3.60
+     - 7.74 / 6.77 / 7.62
+     - 1.92 to 2.83
+   * - fast_hot, 1 / 2 / 3
+     - 5.32 / 9.71 / 6.23
+     - 2.32 / 3.78 / 2.60
+     - 3.50 / 3.21 / 2.95
+     - 3.67 / 4.71 / 4.06
+     - 2.21 to 2.66
+   * - budget
+     - 6
+     - 2.5
+     - 3
+     - 4
+     - 2.4 or more
+
+The latch meets its 6 mV at its input in two of the nine samples. At slow_cold it is about twice
+its typical value, which was not analysed further; there the diode nodes are slower and the
+equalizer releases them only 0.51 ns before the strobe. The trip points before the latch meet their
+3 mV in one sample. The transition levels of the ramps still give DNL and INL within their rows
+(datasheet).
 
 Split by block. Each block's mismatch was switched off in turn in a diagnostic copy of the netlist
 (``python3 -m leoci.bench split``, benches ``split_latch``, ``split_latch_pair``, ``split_s2`` and
@@ -174,6 +216,18 @@ the two samples at typical (2026-12-21).
      - 1.00
      - 3.69
      - 2.21
+
+Source impedance and kick. Fifteen latches alone, driven from ideal sources at 0.88 V common mode
+through 1 Ohm, 3.4 kOhm, or 8.8 kOhm with 26 fF (the second stage's load and output capacitance),
+gave 7.0, 7.2 and 8.4 mV one sigma over four samples at typical (scratch copies of the former
+separate latch deck through ``signoff sim``, 2026-12-21, the latch with 0.5 um mirrors). Latch by
+latch the 8.8 kOhm offsets were those of 3.4 kOhm times 1.17 (correlation 0.995), so the higher
+source impedance only lowers the input that the diode nodes see. In the converter the second-stage
+outputs moved at most 0.9 mV between the strobe and the decision, in the same way with and without
+mismatch, and 1 to 4.5 mV after it, in the direction of the decision. The kick into the second stage
+therefore does not set the offset. The excess in place came from the lag of the diode nodes
+(design failures, Latch deciding on the second stage's early phi2 transient). The latches were not
+run inside the converter from a 3.4 kOhm source.
 
 The latch's own devices give 6.6 mV in place, the input pair 4.3 mV of it and the mirrors,
 regeneration pair and switches together about 5 mV. The second stage gives almost all of the random

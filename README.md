@@ -12,9 +12,9 @@ feeds every tail, and a non-overlapping clock generator of static gates makes th
 encoder (bubble correction, one-of-N, Gray ROM) is synthesisable SystemVerilog, laid out by the
 kit's stock OpenROAD flow. The front-end row with its interpolation capacitors is drawn in Magic and
 simulated from its extraction. A real-number SystemVerilog model with the IP's ports carries the SNDR.
-It reads the comparators' trip points, chain gains and latch offsets and the two amplifier transfers
-from block simulations, but its twelve scalar parameters are not loaded, so it runs on typed-in timing
-and gains with no noise (see Results). The reference manual is `doc/datasheet.rst`.
+It reads the comparators' trip points, chain gains and latch offsets from a search in the converter and
+the two amplifier transfers from block simulations, but its twelve scalar parameters are not loaded,
+so it runs on typed-in timing and gains with no noise (see Results). The reference manual is `doc/datasheet.rst`.
 
 ```
  VINP/VINN ──┬─ FE0 (-400 mV) ──┐
@@ -22,55 +22,52 @@ and gains with no noise (see Results). The reference manual is `doc/datasheet.rs
              ├─ FE2 (   0 mV) ──┼── Cu2, factor 4 ── (offset-   ─── + NAND hold ─────────── (logic) ── Gray
              ├─ FE3 (+200 mV) ──┤                     sampled)
              └─ FE4 (+400 mV) ──┘
- CLK ── leoci_clkgen ── phi1e1, phi1e2, phi1, phi2, strobe, clkd     PD ── leoci_bias ── VBN (tails)
+ CLK ── leoci_clkgen ── phi1e1, phi1e2, phi1, phi2, phi2d, strobe, clkd     PD ── leoci_bias ── VBN (tails)
 ```
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on 4d02634 (2026-12-21): `signoff run
-signoff/leoci.toml` (SIGNOFF OPEN, dnl and inl pending, every fault caught) with three fixed-seed
-mismatch samples at each corner for the rows with samples, and `signoff run signoff/frontend.toml`
-(SIGNOFF PASS). That run took 53.2 minutes and 299.2 CPU-minutes on 8 cores (`doc/ci.rst`); the last
-clean-clone run, on 9473238 after a refactor of the level search, gave the same figures in 49.3 minutes
-and 284.9 CPU-minutes. The converter benches simulate every analog block as transistors, the front end
-from its extracted layout and the other blocks from their schematics with junction areas and estimated
-wire loads. SNDR comes from the real-number model, which reads the comparators' trip points and chain
-gains, the latch offsets and the transfers of the two amplifier stages from block simulations at the
-same corner and mismatch sample. Its twelve scalar parameters (the four delays, `wake_ns`, `tau_in_ps`,
-`k1`, `a1`, `k2`, `a2` and the two noise figures) are not loaded. Icarus 13 compiles the `case` on the
-parameter name but runs only its first branch, printing "VVP ERROR: %cmp/u operand width mismatch" and
-exiting 0, so every scalar of the parameter file is written into `sample_delay_ps` and the other eleven
-keep their typed-in defaults. The model therefore runs on typed-in defaults with no noise. Its latch
-offsets come from a deck of fifteen latches of its own, driven through a typed-in 3.4 kOhm source, and
-not from the converter's latches. Every model figure below comes from the model in this state, so the
-sndr and sndr_nominal rows' passes do not yet stand for the converter. The margin is the distance to the
-limit on the side that passes, negative when the row is missed.
+Every figure below comes from the clean-clone run of `.ci/run` on 1e4919e (2026-12-21): `signoff run
+signoff/leoci.toml` (SIGNOFF PASS, every row met, every fault caught) with three fixed-seed mismatch
+samples at each corner for the rows with samples, and `signoff run signoff/frontend.toml` (SIGNOFF
+PASS). That run took 68.4 minutes (4105 s) and 387.4 CPU-minutes on 8 cores, over the bound of 60
+minutes and 300 CPU-minutes (`doc/ci.rst`, and the open items of `signoff/pending`). The
+converter benches simulate every analog block as transistors, the front end from its extracted layout
+and the other blocks from their schematics with junction areas and estimated wire loads. SNDR comes
+from the real-number model, which takes each comparator's trip point before the latch, chain gain and
+latch offset from a search in the converter itself at the same corner and mismatch sample, and the
+transfers of the two amplifier stages from block simulations. Its twelve scalar parameters (the four
+delays, `wake_ns`, `tau_in_ps`, `k1`, `a1`, `k2`, `a2` and the two noise figures) are not loaded.
+Icarus 13 compiles the `case` on the parameter name but runs only its first branch, printing "VVP
+ERROR: %cmp/u operand width mismatch" and exiting 0, so the model runs on typed-in timing and gains
+with no noise, and the sndr and sndr_nominal rows' passes do not yet stand for the converter. The
+margin is the distance to the limit on the side that passes.
 
 | Row | Limit | Worst figure | Where | Margin | Status |
 | --- | --- | --- | --- | --- | --- |
 | function_typical | 0 code errors | 0, all 16 codes | typical | 0 | met |
 | function | 0 code errors | 0 | every corner | 0 | met |
-| dnl | 0.5 LSB | 0.631 LSB | slow_cold, sample 2 | -0.131 LSB | unmet, pending |
-| inl | 0.5 LSB | 0.667 LSB | slow_cold, sample 2 | -0.167 LSB | unmet, pending |
+| dnl | 0.5 LSB | 0.450 LSB | fast_hot, sample 2 | 0.050 LSB | met |
+| inl | 0.5 LSB | 0.305 LSB | slow_cold, sample 3 | 0.195 LSB | met |
 | missing_codes | 0 | 0 | every sample | 0 | met |
-| sndr (model, see above) | 23 dB | 23.11 dB | fast_hot, sample 3 | 0.11 dB | met on the model as it stands |
-| sndr_nominal (project row, model) | 23 dB | 24.20 dB | typical, no mismatch | 1.20 dB | met on the model as it stands |
-| model_agreement | 0.15 LSB | 0.125 LSB | typical | 0.025 LSB | met |
-| memory (project row) | every transition within one step | met in all 9 samples, largest difference 0.067 LSB | slow_cold | 0.058 LSB to the 0.125 LSB step | met |
+| sndr (model, see above) | 23 dB | 23.78 dB | typical, sample 3 | 0.78 dB | met on the model as it stands |
+| sndr_nominal (project row, model) | 23 dB | 24.02 dB | typical, no mismatch | 1.02 dB | met on the model as it stands |
+| model_agreement | 0.15 LSB | 0.0625 LSB | typical | 0.0875 LSB | met |
+| memory (project row) | every transition within one step | met in all 9 samples | every corner | - | met |
 | wakeup | 40 ns | 12.46 ns | slow_cold | 27.5 ns | met |
-| power | 4.5 mW | 3.13 mW | typical | 1.37 mW | met |
-| powerdown_current | 5 uA | 1.82 uA | fast_hot | 3.18 uA | met |
+| power | 4.5 mW | 3.28 mW | typical | 1.22 mW | met |
+| powerdown_current | 5 uA | 1.93 uA | fast_hot | 3.07 uA | met |
 | input_capacitance | 350 fF | 334.2 fF | slow_cold | 15.8 fF | met, extracted |
-| fe_phase_margin | 60 deg | 106.4 deg | fast_hot | 46.4 deg | met |
-| s2_phase_margin | 60 deg | 103.1 deg | fast_hot | 43.1 deg | met |
-| bias_startup | 20 ns | 6.07 ns | slow_cold | 13.9 ns | met |
+| fe_phase_margin | 60 deg | 106.3 deg | fast_hot | 46.3 deg | met |
+| s2_phase_margin | 60 deg | 97.5 deg | fast_hot | 37.5 deg | met |
+| bias_startup | 20 ns | 6.00 ns | fast_hot | 14.0 ns | met |
 | k1 (project row) | at least 0.59 | 0.593 | fast_hot | 0.003 | met, extracted |
-| systematic_trip (project row) | 2 mV | 1.76 mV | typical, comparator 5 | 0.24 mV | met, extracted |
-| logic_bench | 0 failures | 0 of 971 checks | one corner | 0 | met |
-| logic_reset | 0 unknown bits | 0 in 54 checks | one corner | 0 | met |
+| systematic_trip (project row) | 2 mV | 1.81 mV | typical | 0.19 mV | met, extracted |
+| logic_bench | 0 failures | 0 | one corner | 0 | met |
+| logic_reset | 0 unknown bits | 0 | one corner | 0 | met |
 | logic_slack | 0 ns | 0.109 ns (hold) | fast corner, 5% derate | 0.109 ns | met |
 | logic_route | 0 violations | 0 | routed encoder | 0 | met |
-| dnl_350 (stretch, no mismatch) | 0.5 LSB | 0.039 LSB | typical | 0.461 LSB | met |
+| dnl_350 (stretch, no mismatch) | 0.5 LSB | 0.049 LSB | typical | 0.451 LSB | met |
 | frontend input_capacitance (drawn core alone) | 350 fF | 334.2 fF | slow_cold | 15.8 fF | met, extracted |
 
 The front end is drawn as five identical slice tiles, each half with its own 2 x 2 common-centroid
@@ -86,10 +83,16 @@ with 0 at the logic bench, second-stage amplifier 6 with its inputs swapped at t
 (the model's SNDR at typical without mismatch), and the switch drains that stop short of their bus
 at LVS.
 
-DNL and INL are open. Their random terms are unchanged by the redraw: trip points before the latch
-2.8 to 4.9 mV and latch offsets 4.6 to 11.6 mV one sigma in the model bench's block runs, with chain
-gains in place of 1.49 to 2.33. The analysis and the attempts are in `doc/failures.rst`. Every open
-item, with its figure and reason, is in `signoff/pending`.
+DNL and INL are met since the offsets were taken in place. The model bench searches every
+comparator's trip point in the converter (fifteen comparators bisected side by side within 1 mV) and
+prints the terms of the offset budget, and the search showed that the latch decided on its mirror
+diodes, which lagged the input by about 0.4 ns and still carried the second stage's early phi2
+transient at the strobe. Shorter mirrors, an equalizer held into phi2 (PHI2D) and a second stage that
+takes its whole drop on its loads brought the transition levels from 10.7 to 3.7 to 7.7 mV one sigma.
+The latch offset in place (up to 11.6 mV at slow_cold against 6 mV), the chain gain with mismatch
+(down to 1.92 against 2.4) and the random trip point before the latch (up to 4.7 mV against 3 mV)
+still miss the plan, and the analysis and attempts are in `doc/latch.rst` and `doc/failures.rst`.
+Every open item, with its figure and reason, is in `signoff/pending`.
 
 ## Use
 
@@ -119,7 +122,8 @@ The model benches (`sndr`, `agreement`) and the logic benches (`logic`, `flow`) 
 simulations and the model at one corner, and `benches/logic.sh` and `flow/run.sh` also run on their own.
 The model and its use are described in `doc/model.rst`. Block benches that are no row (clock generator,
 latch, latch offset, the accuracy reference of the ramp, the short ramp that checks the ramp's
-integration settings against its own reference, the long model records) and six crossed corners
+integration settings against its own reference, the long model records, the comparator search with
+one block's mismatch switched off) and six crossed corners
 are in `benches/blocks.toml`, for example `signoff sim benches/blocks.toml latch --corner slow_hot`.
 `make model-records CORNER=typical` runs the long model records, and `make figures RUN="name"` redraws
 the datasheet's curves from the folders of the last `make signoff` (it installs matplotlib).
