@@ -34,14 +34,19 @@ SEARCH_LEAD = 5
 SEARCH_FIRST_SAMPLE = 2e-9 + 1e-9 + SEARCH_LEAD * 4e-9 + 1e-9
 
 
+def run_search(header, netlist, folder, vdd):
+    """The comparator search in the converter (benches/char_search.sp) and what it finds."""
+    deck = compose_deck(ROOT / "benches/char_search.sp", header, netlist, {"lead": SEARCH_LEAD})
+    run_ngspice(deck, folder, "search", expect=["search.dat"])
+    return search_parameters(folder / "search.dat", vdd, SEARCH_FIRST_SAMPLE)
+
+
 def characterise(environment):
     """Block simulations at this corner and sample; returns the model's parameters."""
     folder = environment["folder"]
     header, netlist, vdd = environment["header"], environment["netlist"], environment["vdd"]
 
-    deck = compose_deck(ROOT / "benches/char_search.sp", header, netlist, {"lead": SEARCH_LEAD})
-    run_ngspice(deck, folder, "search", expect=["search.dat"])
-    chain = search_parameters(folder / "search.dat", vdd, SEARCH_FIRST_SAMPLE)
+    chain = run_search(header, netlist, folder, vdd)
 
     # the bias after power-down release, from the start-up row's own deck
     log = run_ngspice(compose_deck(ROOT / "benches/startup.sp", header, netlist), folder / "startup", "startup")
@@ -96,8 +101,8 @@ def _sigma_worst(name, values, figures):
     figures[f"{name}_worst_mv"] = 1e3 * float(np.max(np.abs(values)))
 
 
-def characterisation_figures(chain, amplifiers):
-    """In-place terms of the offset budget, and the figures the model takes from the blocks."""
+def offset_figures(chain):
+    """In-place terms of the offset budget, from the comparator search."""
     gains = chain["chain_gain"]
     figures = {}
     _sigma_worst("trip_offset", chain["trip_offset"], figures)
@@ -111,15 +116,23 @@ def characterisation_figures(chain, amplifiers):
         "latch_disagreements": chain["latch_disagreements"],
         "output_common_mode_v": chain["output_common_mode"],
         "strobe_delay_ps": chain["strobe_delay_ps"],
-        "wake_ns": chain["wake_ns"],
-        "noise_slice_uv": amplifiers["noise_slice_uv"],
-        "noise_comparator_uv": amplifiers["noise_comparator_uv"],
     })
     for k in range(COMPARATORS):
         figures[f"c{k + 1:02d}_before_mv"] = 1e3 * float(chain["trip_offset"][k])
         figures[f"c{k + 1:02d}_whole_mv"] = 1e3 * float(chain["whole_offset"][k])
         figures[f"c{k + 1:02d}_latch_mv"] = 1e3 * float(chain["latch_offset"][k])
         figures[f"c{k + 1:02d}_gain"] = float(gains[k])
+    return figures
+
+
+def characterisation_figures(chain, amplifiers):
+    """The offset terms, and the figures the model takes from the other block simulations."""
+    figures = offset_figures(chain)
+    figures.update({
+        "wake_ns": chain["wake_ns"],
+        "noise_slice_uv": amplifiers["noise_slice_uv"],
+        "noise_comparator_uv": amplifiers["noise_comparator_uv"],
+    })
     return figures
 
 
@@ -222,14 +235,7 @@ def split_command(cell, devices):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "split.spice"
     netlist.write_text(switch_off(environment["netlist"].read_text(), cell, set(devices) if devices else None))
-    deck = compose_deck(ROOT / "benches/char_search.sp", environment["header"], netlist, {"lead": SEARCH_LEAD})
-    run_ngspice(deck, folder, "search", expect=["search.dat"])
-    chain = search_parameters(folder / "search.dat", environment["vdd"], SEARCH_FIRST_SAMPLE)
-    chain["wake_ns"] = 0.0
-    figures = characterisation_figures(chain, {"noise_slice_uv": 0.0, "noise_comparator_uv": 0.0})
-    for name in ("wake_ns", "noise_slice_uv", "noise_comparator_uv"):
-        del figures[name]
-    return figures
+    return offset_figures(run_search(environment["header"], netlist, folder, environment["vdd"]))
 
 
 COMMANDS = {"sndr": sndr_command, "agreement": agreement_command, "records": records_command}

@@ -22,14 +22,13 @@ def switch_off(text, cell, devices=None, ground="VSSA"):
     same numbers, so every later device keeps the draw it has in the whole netlist.
     """
     lines = _joined(text.splitlines())
-    out, inside, ports, switched = [], False, [], 0
+    out, inside, switched = [], False, 0
     for line in lines:
-        line = re.sub(r"\s\$.*", "", line)
         words = line.split()
         lower = [word.lower() for word in words]
         if lower[:1] == [".subckt"] and len(words) > 1 and words[1] == cell:
-            inside, ports = True, words[2:]
-            if ground not in ports:
+            inside = True
+            if ground not in words[2:]:
                 raise ValueError(f"{cell} has no port {ground}")
             out.append(line)
             continue
@@ -46,6 +45,10 @@ def switch_off(text, cell, devices=None, ground="VSSA"):
             continue
         if any(word.startswith("mm_ok=") for word in lower):
             raise ValueError(f"{cell}: {words[0]} already sets mm_ok")
+
+        # an inline comment would swallow the parameter appended to the line
+        line = re.sub(r"\s\$.*", "", line)
+        words = line.split()
         out.append(line + " mm_ok=0")
         copy = [words[0] + "_draw"] + [ground] * (model - 1) + words[model:]
         out.append(" ".join(copy))
@@ -53,7 +56,3 @@ def switch_off(text, cell, devices=None, ground="VSSA"):
     if not switched:
         raise ValueError(f"no device of {cell} matched {sorted(devices) if devices else 'the cell'}")
     return "\n".join(out) + "\n"
-
-
-def device_names(text):
-    return re.findall(r"^\s*(X\w+)", text, re.MULTILINE)
