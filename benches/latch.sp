@@ -1,5 +1,5 @@
 leoci_latch block bench
-.param vdd=1.2 vcm=0.96
+.param vdd=1.2 vcm=0.85
 .include ../cells/leoci_bias.spice
 .include ../cells/leoci_clkgen.spice
 .include ../cells/leoci_latch.spice

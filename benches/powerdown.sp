@@ -7,7 +7,7 @@
 
 VINP inp_src 0 0.3
 VINN inn_src 0 0.3
-VPD pd_src 0 {vdd}
+VPD pd_src 0 {vddd}
 
 .save i(vdda) v(clk)
 .tran 100p 60n

@@ -12,7 +12,7 @@
 * far from the target until power-down, then mid-step of code 9 while powered down
 VINP inp_src 0 pwl(0 {0.3+vfar/2} {tdown+10n} {0.3+vfar/2} {tdown+11n} {0.3+vtarget/2})
 VINN inn_src 0 pwl(0 {0.3-vfar/2} {tdown+10n} {0.3-vfar/2} {tdown+11n} {0.3-vtarget/2})
-VPD pd_src 0 pwl(0 0 {tdown} 0 {tdown+50p} {vdd} {trelease} {vdd} {trelease+50p} 0)
+VPD pd_src 0 pwl(0 0 {tdown} 0 {tdown+50p} {vddd} {trelease} {vddd} {trelease+50p} 0)
 
 .save v(inp_src) v(inn_src) v(clk) v(d3) v(d2) v(d1) v(d0)
 .tran 100p {tstop}

@@ -8,22 +8,22 @@ XM2 DN INN SRC VSSA sg13_lv_nmos w=6u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=
 * tail
 XM3 SRC VBN VSSA VSSA sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 20 ua
 
-* mirrors, ratio 5, switched on by the strobe
-* the outputs carry current only while the strobe is high, which keeps the average near 40 ua. short
-* mirrors keep the diode nodes fast, so the latch weighs the input of the last 0.2 ns before the
-* strobe rather than the second stage's early phi2 transient.
-XM4 DP DP VDDA VDDA sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u $ diode node time constant near 0.15 ns
-XM5 DN DN VDDA VDDA sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u $ diode node time constant near 0.15 ns
-XM6 MP DP VDDA VDDA sg13_lv_pmos w=6u l=0.3u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ 50 ua keeps a 1 mv decision inside the window at slow_hot
-XM7 MN DN VDDA VDDA sg13_lv_pmos w=6u l=0.3u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u $ 50 ua keeps a 1 mv decision inside the window at slow_hot
+* mirrors, switched on by the strobe
+* the outputs carry current only while the strobe is high, which keeps the average near 40 ua. the
+* short outputs keep the diode nodes light, so the latch weighs the input of the last 0.2 ns before
+* the strobe rather than the second stage's phi2 transient.
+XM4 DP DP VDDA VDDA sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u $ 0.36 um2 sets the mirror offset
+XM5 DN DN VDDA VDDA sg13_lv_pmos w=1.2u l=0.3u as=0.41p ad=0.41p ps=3.08u pd=3.08u $ 0.36 um2 sets the mirror offset
+XM6 MP DP VDDA VDDA sg13_lv_pmos w=3u l=0.15u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ a quarter of the 6/0.3 um gate on the diode node, 1 mv resolved in 0.79 ns at slow_cold
+XM7 MN DN VDDA VDDA sg13_lv_pmos w=3u l=0.15u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ a quarter of the 6/0.3 um gate on the diode node, 1 mv resolved in 0.79 ns at slow_cold
 XM24 OUTP STROBEB MP VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM25 OUTN STROBEB MN VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * mirror equalizer
 * a decision kicks the diode nodes through the gate-drain capacitance of xm6 and xm7, and they keep
 * the kick into the next cycle. the equalizer clears it in phi1 and holds them equal into phi2 until
-* phi2d rises.
-XM28 DP PHI2D DN VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* phi2d rises. with its source near 0.6 v it has little overdrive, hence the width.
+XM28 DP PHI2D DN VDDA sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * regeneration
 XM8 OUTP OUTN VSSA VSSA sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tau near 70 ps at slow_cold, about 3 mv at the input

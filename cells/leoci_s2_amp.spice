@@ -2,8 +2,8 @@
 .subckt leoci_s2_amp VDDA VSSA VBN INP INN OUTP OUTN PHIB
 
 * input pair
-XM1 OUTN INP TAIL VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=4.14u pd=3.34u $ gm/id about 12 at typical, wider loses more in k2 than it gains in a2
-XM2 OUTP INN TAIL VSSA sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57p ad=0.51p ps=4.14u pd=3.34u $ gm/id about 12 at typical, wider loses more in k2 than it gains in a2
+XM1 OUTN INP TAIL VSSA sg13_lv_nmos w=4u l=0.18u ng=2 as=0.76p ad=0.68p ps=5.48u pd=4.46u $ 1.85 times the area of 3/0.13 um at the same w/l, for 6% of chain gain
+XM2 OUTP INN TAIL VSSA sg13_lv_nmos w=4u l=0.18u ng=2 as=0.76p ad=0.68p ps=5.48u pd=4.46u $ 1.85 times the area of 3/0.13 um at the same w/l, for 6% of chain gain
 
 * tail
 XM3 TAIL VBN VSSA VSSA sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 80 ua at 20 ua/um, 100 ua leaves it at the edge of saturation at fast_hot

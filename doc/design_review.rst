@@ -313,3 +313,9 @@ The tiled front end was read with one whole clean-clone run of the sign-off on w
      - clean-clone ``.ci/run`` of 4d02634: 53.2 minutes and 299.2 CPU-minutes, every fault caught;
        benches ``ramp_short`` and ``ramp_short_reference`` in ``benches/blocks.toml``; the CI cost
        notes
+   * - 31
+     - A fourth mismatch die, drawn with kit-cell clock and power-down drivers ahead of the
+       converter, put T9 and T10 17.5 mV off their levels, DNL 0.67 to 0.76 LSB.
+     - breaks dnl
+     - Shorter latch mirror outputs, stronger equalizer, larger second-stage pair.
+     - rows dnl_four_samples, inl_four_samples, missing_codes_four_samples

@@ -363,6 +363,87 @@ with ``rshunt=1e12``. Fix: ``rshunt=1e12`` in the options of every simulation of
 ``signoff/leoci.toml``, 1 TOhm from every node to ground, which carries 1 pA at 1 V and leaves the
 results alone.
 
+DNL on a fourth mismatch sample
+-------------------------------
+
+The dnl and inl rows drew three mismatch samples a corner and passed, but a fourth die missed both
+at every corner. ngspice hands the kit's mismatch draws to the devices in the order of the deck, so
+the bench's drivers ahead of the converter decide which die a seed gives. With CLK from a
+``sg13g2_buf_4`` and PD from a ``sg13g2_buf_1`` on VDDD, sample 4 of the converter with its 0.3 um
+mirrors and 3/0.13 um second-stage pair placed T9 17.5 mV below and T10 17.5 mV above their
+levels (comparator search, ``signoff sim benches/blocks.toml search --corner typical --samples 4``,
+2026-12-21), so code 9 was 1.7 LSB wide. The whole trip points spread 4.4 to 8.5 mV one sigma over
+the four samples at typical against the 4 mV of the plan. Every converter bench now takes its clock
+and power-down from these kit cells, and the rows dnl_four_samples, inl_four_samples and
+missing_codes_four_samples hold the fourth sample at every corner.
+
+The trip points of comparators 9 and 10 split into -6.6 and +6.0 mV before the latch and -26 and
++28 mV of latch offset at the latch input. A probe of the two latches in that die at their trip
+points showed DP - DN still moving at the strobe, about 0.3 ns behind the latch input, and 13 mV
+of the phi1 state left on the diode nodes under the 1/0.13 um equalizer, whose source sits near
+0.6 V. The mismatch split of the search (typical, samples 1 and 2, mm_ok copies) put 2.9 mV of the
+latch offset on the mirror diodes, 1.7 mV on the mirror outputs, 3.1 mV on the regeneration pair and
+1.4 mV on the second latch, and 2.7 mV of the trip point before the latch on the second-stage pair.
+
+Each attempt was run with ``signoff sim benches/blocks.toml search --corner typical --samples 4``
+(2026-12-21, extracted front end). The figures are the whole trip point, one sigma over the fifteen
+comparators in samples 1 to 4, and the largest whole trip point of sample 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Whole trip point (mV)
+     - Sample 4, largest (mV)
+     - Result
+   * - none (0.3 um mirrors of ratio 5, 3/0.13 um second-stage pair)
+     - 4.61, 4.65, 4.35, 8.48
+     - 17.5
+     - the fault
+   * - latch at twice the area and current (12/0.4 um pair, 40 uA tail, 2.4/0.3 and 12/0.3 um
+       mirrors)
+     - 5.44, 5.94, 5.29, 9.75
+     - 21.5
+     - worse: the larger pair loads the second stage and the chain gain falls by 15%
+   * - as above with a 1.4/0.36 um regeneration pair
+     - 5.33, 5.60, 4.72, 8.99
+     - 18.5
+     - not kept
+   * - 40 uA tail alone, 1.4/0.36 um regeneration pair, 3 um equalizer
+     - 4.35, 4.70, 5.34, 8.95
+     - 20.5
+     - not kept: the current raises the diode nodes' transconductance and load together
+   * - mirror outputs 3/0.15 um, 1.4/0.36 um regeneration pair, 3 um equalizer
+     - 3.80, 3.42, 3.36, 6.53
+     - 14.5
+     - a 1 mV input took 940 ps to reach T at slow_cold against a 940 ps window
+   * - mirror outputs 2/0.13 um, 1.5 um equalizer
+     - 3.60, 3.45, 3.40, 6.53
+     - 14.5
+     - no decision at slow_cold
+   * - mirror outputs 3/0.15 um, 1/0.26 um regeneration pair, 3 um equalizer
+     - 3.80, 3.42, 3.42, 6.65
+     - 14.5
+     - 790 ps at slow_cold, 664 ps at slow_hot
+   * - as above with a 4/0.18 um second-stage pair (kept)
+     - 3.58, 3.18, 3.40, 6.22
+     - 13.5
+     - kept, 793 ps at slow_cold and 664 ps at slow_hot
+
+The short mirror outputs put a quarter of the old gate area on the diode nodes, which then follow
+the input closer to the strobe, and the 3 um equalizer leaves less of the phi1 state. The regeneration
+pair's length changed nothing in place and cost 100 ps at slow_cold, so it stays at 0.26 um. The
+4/0.18 um second-stage pair has 1.85 times the area of the 3/0.13 um pair at the same W/L, and took
+the trip point before the latch from 2.7 to 3.7 mV to 2.2 to 3.1 mV for 6% of chain gain. Sizing the
+latch's input pair and tail had no effect on comparators 9 and 10 of sample 4, whose latch offsets
+stayed at -19 and +17 mV at the latch input through every attempt with the short mirrors.
+
+The ramps of the kept circuit (``signoff sim signoff/leoci.toml ramp --samples 4``, 2026-12-21,
+extracted front end) give DNL 0.19 to 0.20, 0.20 to 0.21 and 0.13 to 0.26 LSB in samples 1 to 3 at
+typical, slow_cold and fast_hot, where the same dies gave up to 0.31 LSB before, and 0.556, 0.515 and
+0.570 LSB in sample 4. INL of sample 4 is 0.35, 0.36 and 0.34 LSB, and no code is missing. The row
+dnl_four_samples is therefore still unmet and listed as pending, with these figures.
+
 Front end pulled toward the middle slice
 ----------------------------------------
 

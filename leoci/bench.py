@@ -228,6 +228,14 @@ def records_command():
     return figures
 
 
+def search_command():
+    """The comparator search alone, for the offset terms of a corner and sample."""
+    environment = sign_off_environment()
+    folder = environment["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    return offset_figures(run_search(environment["header"], environment["netlist"], folder, environment["vdd"]))
+
+
 def split_command(cell, devices):
     """The search alone, on a diagnostic copy of the netlist with one block's mismatch switched off."""
     environment = sign_off_environment()
@@ -238,7 +246,8 @@ def split_command(cell, devices):
     return offset_figures(run_search(environment["header"], netlist, folder, environment["vdd"]))
 
 
-COMMANDS = {"sndr": sndr_command, "agreement": agreement_command, "records": records_command}
+COMMANDS = {"sndr": sndr_command, "agreement": agreement_command, "records": records_command,
+            "search": search_command}
 
 
 def main(arguments=None):

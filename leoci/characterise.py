@@ -57,7 +57,12 @@ def _analog_top(root):
 def _inline(path, root):
     if not path.exists():
         raise SimulationError(f"no include file {path}")
-    return path.read_text().replace("$ROOT", str(root)).splitlines()
+    text = path.read_text().replace("$ROOT", str(root))
+    if "$PDK_ROOT" in text:
+        if not os.environ.get("PDK_ROOT"):
+            raise SimulationError(f"{path} names $PDK_ROOT, which is not set")
+        text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    return text.splitlines()
 
 
 def _drop_parameters(line, names):
