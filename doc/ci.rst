@@ -36,6 +36,8 @@ cores the queue is:
      - logic, flow
    * - dnl_350 (stretch)
      - ramp_350 at typical
+   * - dnl_four_samples (project; inl_four_samples and missing_codes_four_samples share these runs)
+     - ramp at three corners, sample 4
    * - sndr_nominal (project)
      - sndr at typical without mismatch
 
@@ -197,6 +199,22 @@ traced. The largest whole trip point of the run is 17.5 mV, so a search of six r
 (96 conversions) would hold every comparator, and the two short block decks of the model bench can
 run beside the search; both were written but not run in a clean clone, and are not in the project.
 The bound is listed in ``signoff/pending``.
+
+Cost with the rows of four samples
+----------------------------------
+
+The clean-clone run of ``.ci/run`` on 92ec562 (2026-12-21, empty HOME, the machine otherwise idle)
+took 74.8 minutes (4488 s) and 474.2 CPU-minutes (472.6 user, 1.6 system) on 8 cores: the spec check
+of the converter 3906 s and its faults 545 s. ``signoff/frontend.toml`` ended SIGNOFF PASS and
+``signoff/leoci.toml`` SIGNOFF OPEN, with dnl_four_samples pending and every fault caught. The rows
+dnl_four_samples, inl_four_samples and missing_codes_four_samples share one ramp of mismatch sample 4
+at each corner and reuse the dnl row's runs of samples 1 to 3. Their three ramps are queued after the
+locked rows, start about 46 minutes in, beside ramp_350 and the sndr run without mismatch, take
+19.2 to 19.6 minutes, and end the spec check. Against the run on 1e4919e they add 6.4 minutes of
+wall time and 86.8 CPU-minutes, of which the three ramps are about 58. The ramps of samples 1 to 3
+took 21.0 to 25.2 minutes eight at a time, the sndr runs 11.2 to 13.0 minutes and codes 6.3 to
+6.8 minutes. The kit-cell drivers add eight MOS ahead of the converter, and the rest of the increase
+was not traced.
 
 Comparator search and ramp span
 -------------------------------

@@ -130,12 +130,12 @@ falling CLK edge after its release.
 Performance
 -----------
 
-Every figure below comes from the clean-clone run of ``.ci/run`` on 1e4919e (2026-12-21), which ran
+Every figure below comes from the clean-clone run of ``.ci/run`` on 92ec562 (2026-12-21), which ran
 ``signoff run`` on ``signoff/leoci.toml`` and on ``signoff/frontend.toml``. The source says what was
 simulated: transistors with the front end from its extraction and the other analog blocks from their
 schematics with junction areas and estimated wire loads, the real-number model in the state described
 below the table, or the logic alone. Rows with samples were run with three fixed-seed mismatch samples
-at each corner. The margin is the distance to the limit on the side that passes, negative where the row
+at each corner, and the linearity rows of four samples with a fourth. The margin is the distance to the limit on the side that passes, negative where the row
 is missed.
 
 .. list-table::
@@ -155,15 +155,27 @@ is missed.
      - transistors, extracted front end
    * - DNL
      - 0.5 LSB
-     - 0.450 LSB
-     - fast_hot, sample 2
-     - 0.050 LSB
+     - 0.256 LSB
+     - fast_hot, sample 3
+     - 0.244 LSB
+     - transistors, extracted front end
+   * - DNL, four mismatch samples (project row, unmet)
+     - 0.5 LSB
+     - 0.570 LSB
+     - fast_hot, sample 4
+     - -0.070 LSB
      - transistors, extracted front end
    * - INL
      - 0.5 LSB
-     - 0.305 LSB
-     - slow_cold, sample 3
-     - 0.195 LSB
+     - 0.262 LSB
+     - slow_cold, sample 2
+     - 0.238 LSB
+     - transistors, extracted front end
+   * - INL, four mismatch samples (project row)
+     - 0.5 LSB
+     - 0.364 LSB
+     - slow_cold, sample 4
+     - 0.136 LSB
      - transistors, extracted front end
    * - missing codes
      - 0
@@ -173,25 +185,25 @@ is missed.
      - transistors, extracted front end
    * - SNDR, 118.96 MHz at -1 dBFS
      - 23 dB
-     - 23.78 dB
-     - typical, sample 3
-     - 0.78 dB, on the model as it stands
+     - 23.80 dB
+     - slow_cold, sample 3
+     - 0.80 dB, on the model as it stands
      - model
    * - SNDR at 119 MHz, typical without mismatch (project row)
      - 23 dB
-     - 24.02 dB
+     - 24.10 dB
      - typical
-     - 1.02 dB
+     - 1.10 dB
      - model
    * - model against transistors, transition levels
      - 0.15 LSB
-     - 0.0625 LSB
+     - 0 LSB
      - typical
-     - 0.0875 LSB
+     - 0.15 LSB
      - model and transistors
    * - wake-up, power-down release to the right code
      - 40 ns
-     - 12.46 ns
+     - 12.47 ns
      - slow_cold
      - 27.5 ns
      - transistors, extracted front end
@@ -203,9 +215,9 @@ is missed.
      - transistors, extracted front end
    * - analog current in power-down, clock running
      - 5 uA
-     - 1.93 uA
+     - 1.96 uA
      - fast_hot
-     - 3.07 uA
+     - 3.04 uA
      - transistors, extracted front end
    * - input capacitance per side, sampling phase
      - 350 fF
@@ -221,15 +233,15 @@ is missed.
      - extracted layout
    * - front-end phase margin
      - 60 deg
-     - 106.3 deg
+     - 106.2 deg
      - fast_hot
-     - 46.3 deg
+     - 46.2 deg
      - transistors, extracted wiring loads
    * - second-stage phase margin
      - 60 deg
-     - 97.5 deg
+     - 93.5 deg
      - fast_hot
-     - 37.5 deg
+     - 33.5 deg
      - transistors, extracted wiring loads
    * - bias start-up
      - 20 ns
@@ -269,19 +281,23 @@ is missed.
      - transistors, extracted front end
    * - DNL at 350 MS/s (stretch, no mismatch)
      - 0.5 LSB
-     - 0.049 LSB
+     - 0.067 LSB
      - typical
-     - 0.451 LSB
+     - 0.433 LSB
      - transistors, extracted front end
 
-DNL by mismatch sample is 0.257, 0.369 and 0.284 LSB at typical, 0.276, 0.339 and 0.322 LSB at
-slow_cold, and 0.184, 0.450 and 0.260 LSB at fast_hot, and INL 0.177, 0.204 and 0.240, 0.267, 0.217
-and 0.305, and 0.175, 0.234 and 0.234 LSB. SNDR by sample is 23.84, 23.83 and 23.78 dB at typical,
-24.04, 23.93 and 23.94 dB at slow_cold, and 24.11, 24.09 and 23.81 dB at fast_hot. An ideal 4-bit
-quantizer gives 24.29 dB on the same record. Without mismatch at typical every trip point before the
-latch lies within 1.81 mV of its level (project row ``systematic_trip``, bench ``agreement``). The
-comparator offsets measured in place at every corner and sample, and their split by block, are in the
-latch notes (Offset in the converter).
+DNL by mismatch sample is 0.198, 0.191, 0.188 and 0.556 LSB at typical, 0.212, 0.205, 0.202 and 0.515
+LSB at slow_cold, and 0.133, 0.191, 0.256 and 0.570 LSB at fast_hot, so DNL fails the specification on
+mismatch sample 4 at every corner. INL is 0.167, 0.178, 0.125 and 0.347, 0.242, 0.262, 0.211 and
+0.364, and 0.133, 0.182, 0.206 and 0.341 LSB, and no code is missing in any sample. Sample 4 is the
+die that the kit-cell clock and power-down drivers of the benches draw with seed 4. Its code 9 is
+about 1.5 LSB wide, because comparators 9 and 10 carry latch offsets of about -19 and +17 mV at the
+latch input at typical (latch notes, Offset in the converter). SNDR by sample is 23.98, 23.89 and
+24.08 dB at typical, 24.10, 24.06 and 23.80 dB at slow_cold, and 24.05, 23.94 and 24.19 dB at
+fast_hot. An ideal 4-bit quantizer gives 24.29 dB on the same record. Without mismatch at typical
+every trip point before the latch lies within 1.96 mV of its level (project row ``systematic_trip``,
+bench ``agreement``). The comparator offsets measured in place at every corner and sample, and their
+split by block, are in the latch notes (Offset in the converter).
 
 The model takes each comparator's trip point before the latch, chain gain and latch offset from the
 comparator search in the converter and the transfers of the two amplifier stages from block
@@ -345,7 +361,7 @@ Curves
 
 .. image:: dnl_inl.png
 
-DNL and INL against code for the nine mismatch samples at three corners.
+DNL and INL against code for four mismatch samples at three corners, sample 4 the one that misses DNL at code 9.
 
 .. image:: spectrum.png
 

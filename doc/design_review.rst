@@ -314,8 +314,8 @@ The tiled front end was read with one whole clean-clone run of the sign-off on w
        benches ``ramp_short`` and ``ramp_short_reference`` in ``benches/blocks.toml``; the CI cost
        notes
    * - 31
-     - A fourth mismatch die, drawn with kit-cell clock and power-down drivers ahead of the
-       converter, put T9 and T10 17.5 mV off their levels, DNL 0.67 to 0.76 LSB.
+     - A fourth mismatch die (kit-cell drivers ahead of the converter) put T9 and T10 17.5 mV off,
+       code 9 about 1.7 LSB wide.
      - breaks dnl
-     - Shorter latch mirror outputs, stronger equalizer, larger second-stage pair.
+     - Shorter latch mirror outputs, wider equalizer, larger second-stage pair; 0.57 LSB remains.
      - rows dnl_four_samples, inl_four_samples, missing_codes_four_samples

@@ -235,6 +235,14 @@ The attempts so far:
    * - latch with 0.3 um mirrors of ratio 5 and PHI2D, second stage with its whole drop on its loads
      - 0.450 LSB (fast_hot, sample 2), INL 0.305 LSB; both rows met
      - clean-clone ``.ci/run`` on 1e4919e, 2026-12-21
+   * - as above, with clock and power-down drivers from kit cells, fourth mismatch sample
+     - not run as a ramp; the comparator search put T9 and T10 17.5 mV below and above their levels,
+       code 9 about 1.7 LSB wide
+     - ``signoff sim benches/blocks.toml search --corner typical --samples 4``, 2026-12-21
+   * - latch mirror outputs 3/0.15 um, 3 um equalizer, 4/0.18 um second-stage pair
+     - 0.570 LSB (fast_hot, sample 4), INL 0.364 LSB (slow_cold, sample 4); samples 1 to 3 within
+       0.256 LSB
+     - ``signoff sim signoff/leoci.toml ramp --samples 4``, 2026-12-21
 
 A ramp window from -170 to -30 mV at 1/16 LSB a conversion on the extracted front end at typical
 without mismatch (a scratch deck through ``signoff sim``) put T5, T6 and T7 at -145, -92 and -42 mV,
@@ -366,8 +374,8 @@ results alone.
 DNL on a fourth mismatch sample
 -------------------------------
 
-The dnl and inl rows drew three mismatch samples a corner and passed, but a fourth die missed both
-at every corner. ngspice hands the kit's mismatch draws to the devices in the order of the deck, so
+The dnl and inl rows drew three mismatch samples a corner and passed, but a fourth die lies far
+outside them. ngspice hands the kit's mismatch draws to the devices in the order of the deck, so
 the bench's drivers ahead of the converter decide which die a seed gives. With CLK from a
 ``sg13g2_buf_4`` and PD from a ``sg13g2_buf_1`` on VDDD, sample 4 of the converter with its 0.3 um
 mirrors and 3/0.13 um second-stage pair placed T9 17.5 mV below and T10 17.5 mV above their
@@ -378,10 +386,10 @@ and power-down from these kit cells, and the rows dnl_four_samples, inl_four_sam
 missing_codes_four_samples hold the fourth sample at every corner.
 
 The trip points of comparators 9 and 10 split into -6.6 and +6.0 mV before the latch and -26 and
-+28 mV of latch offset at the latch input. A probe of the two latches in that die at their trip
-points showed DP - DN still moving at the strobe, about 0.3 ns behind the latch input, and 13 mV
-of the phi1 state left on the diode nodes under the 1/0.13 um equalizer, whose source sits near
-0.6 V. The mismatch split of the search (typical, samples 1 and 2, mm_ok copies) put 2.9 mV of the
++28 mV of latch offset at the latch input. A probe of comparator 9 in that die held at its trip
+point (a scratch deck through ``signoff sim``) showed DP - DN still moving at the strobe, where it
+matched the latch input of about 0.5 ns earlier, and 13 mV between DP and DN through phi1 under the
+1/0.13 um equalizer, whose source sits near 0.6 V. The mismatch split of the search (typical, samples 1 and 2, mm_ok copies) put 2.9 mV of the
 latch offset on the mirror diodes, 1.7 mV on the mirror outputs, 3.1 mV on the regeneration pair and
 1.4 mV on the second latch, and 2.7 mV of the trip point before the latch on the second-stage pair.
 

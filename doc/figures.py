@@ -26,7 +26,7 @@ from leoci import (  # noqa: E402
 from leoci.spectrum import code_voltages, read_codes, sndr_db  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
-SAMPLES = (1, 2, 3)
+SAMPLES = (1, 2, 3, 4)
 DOC = Path(__file__).resolve().parent
 SIZE = (6.4, 3.4)
 

@@ -46,22 +46,24 @@ Circuit
 -------
 
 Comparator. An NMOS pair (XM1, XM2, 6/0.4 um) with a 20 uA tail from VBN converts the input into a
-current difference. PMOS diodes (XM4, XM5, 1.2/0.3 um) mirror it at a ratio of 5 into OUTP and OUTN
-through two PMOS switches (XM24, XM25) that conduct only while the strobe is high, where the
-cross-coupled NMOS pair (XM8, XM9, 1/0.26 um) regenerates. The tail runs all the time, and the
-100 uA of mirror current flows only during the strobe. The mirrors are short, so the diode nodes
-follow the input with a time constant near 0.15 ns and the latch decides on the input of the last
-few hundred picoseconds before the strobe. With 0.5 um mirrors the diode nodes lagged by about
-0.4 ns and still carried the second stage's early phi2 transient at the strobe, which doubled the
-latch offset in the converter (see Offset in the converter). The diodes hold DP and DN high enough
-above the tail node to keep the input pair saturated at slow_cold, where the second-stage outputs
-rest near 0.85 V.
+current difference. PMOS diodes (XM4, XM5, 1.2/0.3 um) mirror it into OUTP and OUTN through output
+devices of 3/0.15 um (XM6, XM7, the diodes' W/L of 4 times 5) and two PMOS switches (XM24, XM25)
+that conduct only while the strobe is high, where the cross-coupled NMOS pair (XM8, XM9,
+1/0.26 um) regenerates. The tail runs all the time, and the mirror current flows only during the
+strobe. The output devices put a quarter of the gate area of the earlier 6/0.3 um devices on the
+diode nodes, which then follow the input closer to the strobe, so that the latch decides on the input
+of the last few hundred picoseconds rather than on the second stage's phi2 transient. With 0.5 um
+mirrors the diode nodes lagged by about 0.4 ns, and with 6/0.3 um outputs they still moved 0.3 ns
+behind the input at the strobe (design failures, DNL on a fourth mismatch sample). The diodes hold DP
+and DN about 0.1 to 0.2 V above the tail node, which keeps the input pair saturated for a second-stage
+output common mode up to about 0.9 V.
 
 Mirror equalizer. A decision swings the drains of the mirror outputs from rail to rail and kicks
 the diode nodes through their gate-drain capacitance, and the diode nodes keep part of that kick for
-several nanoseconds. A PMOS switch (XM28) shorts DP to DN while PHI2D is low, through phi1 and the
-first 0.37 ns of phi2 (typical), so the diode nodes start from balance after the second stage's early
-transient and settle to the input in the 0.5 ns before the strobe.
+several nanoseconds. A PMOS switch (XM28, 3/0.13 um) shorts DP to DN while PHI2D is low, through phi1
+and the first 0.37 ns of phi2 (typical), so the diode nodes start near balance and settle to the
+input in the 0.5 ns before the strobe. Its source and drain sit near 0.6 V, so it has little
+overdrive. At 1 um it left 13 mV of the phi1 state between DP and DN.
 
 Reset. While the strobe is low each output is held at VSSA by its own NMOS (XM10, XM11), whose gate
 has the full supply as drive at every corner. At the strobe both outputs rise together with 40 uA
@@ -95,47 +97,56 @@ comparator at the corner and mismatch sample of the run, the trip point before t
 second stage's output crosses zero at the strobe), the chain gain there, and the whole trip point
 within 1 mV. The latch offset at the latch's own input is the chain gain times the difference of
 the two trip points. The terms below are one sigma over the fifteen comparators, from ``signoff sim
-signoff/leoci.toml sndr --corner typical --samples 2`` (2026-12-21, extracted front end).
+benches/blocks.toml search --corner typical --samples 4`` (2026-12-21, extracted front end, clock
+and power-down drivers from kit cells).
 
 .. list-table::
    :header-rows: 1
 
    * - Term
-     - no mismatch
      - sample 1
      - sample 2
+     - sample 3
+     - sample 4
      - budget
    * - latch offset at its input (mV)
-     - 3.69
-     - 4.94
-     - 7.21
+     - 5.32
+     - 4.81
+     - 8.69
+     - 9.08
      - 6
    * - latch offset at the converter input (mV)
-     - 1.50
-     - 2.33
-     - 2.83
+     - 2.09
+     - 2.06
+     - 3.79
+     - 3.96
      - 2.5
    * - trip point before the latch (mV)
-     - 1.00
-     - 3.96
-     - 3.56
+     - 2.69
+     - 2.23
+     - 2.45
+     - 3.11
      - 3 random, 2 systematic
    * - whole trip point (mV)
-     - 2.21
-     - 4.40
-     - 4.74
+     - 3.58
+     - 3.18
+     - 3.40
+     - 6.22
      - 4
    * - chain gain
-     - 2.41 to 2.57
-     - 2.03 to 2.26
-     - 2.49 to 2.68
+     - 2.44 to 2.73
+     - 2.24 to 2.48
+     - 2.17 to 2.46
+     - 2.20 to 2.40
      - 2.4 or more
 
-Without mismatch the latch offsets still run from -6.8 mV at comparator 1 to +5.3 mV at comparator
-15, the part of the second stage's early phi2 transient that the diode nodes keep at the strobe.
+In sample 4 comparators 9 and 10 carry latch offsets of -18.6 and +16.7 mV at the latch input and
+whole trip points of -13.5 and +12.5 mV, which widen code 9 to 1.52 LSB. The same search on the
+latch with 6/0.3 um mirror outputs and the 3/0.13 um second-stage pair gave 4.35 to 4.65 mV in
+samples 1 to 3 and 8.48 mV in sample 4 (design failures, DNL on a fourth mismatch sample).
 
 The same terms at every corner come from the model bench runs of the clean-clone sign-off run of
-.ci/run on 1e4919e (2026-12-21), one sigma over the fifteen comparators of each mismatch sample.
+.ci/run on 92ec562 (2026-12-21), one sigma over the fifteen comparators of each mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -147,23 +158,29 @@ The same terms at every corner come from the model bench runs of the clean-clone
      - whole trip point (mV)
      - chain gain
    * - typical, 1 / 2 / 3
-     - 4.94 / 7.21 / 7.15
-     - 2.33 / 2.83 / 3.12
-     - 3.96 / 3.56 / 3.06
-     - 4.40 / 4.74 / 4.80
-     - 2.03 to 2.68
+     - 5.32 / 4.81 / 8.69
+     - 2.09 / 2.06 / 3.79
+     - 2.69 / 2.23 / 2.45
+     - 3.58 / 3.18 / 3.40
+     - 2.17 to 2.73
    * - slow_cold, 1 / 2 / 3
-     - 9.79 / 10.25 / 11.62
-     - 4.86 / 3.90 / 5.15
-     - 4.71 / 4.27 / 3.60
-     - 7.74 / 6.77 / 7.62
-     - 1.92 to 2.83
+     - 7.10 / 6.18 / 9.29
+     - 2.62 / 2.57 / 3.98
+     - 3.97 / 3.48 / 3.40
+     - 5.61 / 5.35 / 4.49
+     - 2.16 to 3.01
    * - fast_hot, 1 / 2 / 3
-     - 5.32 / 9.71 / 6.23
-     - 2.32 / 3.78 / 2.60
-     - 3.50 / 3.21 / 2.95
-     - 3.67 / 4.71 / 4.06
-     - 2.21 to 2.66
+     - 4.34 / 5.78 / 9.81
+     - 1.77 / 2.56 / 4.34
+     - 2.33 / 2.00 / 1.91
+     - 2.39 / 3.32 / 4.14
+     - 2.17 to 2.56
+   * - typical, no mismatch
+     - 1.30
+     - 0.56
+     - 1.01
+     - 1.38
+     - 2.27 to 2.41
    * - budget
      - 6
      - 2.5
@@ -171,11 +188,10 @@ The same terms at every corner come from the model bench runs of the clean-clone
      - 4
      - 2.4 or more
 
-The latch meets its 6 mV at its input in two of the nine samples. At slow_cold it is about twice
-its typical value, which was not analysed further; there the diode nodes are slower and the
-equalizer releases them only 0.51 ns before the strobe. The trip points before the latch meet their
-3 mV in one sample. The transition levels of the ramps still give DNL and INL within their rows
-(datasheet).
+The latch meets its 6 mV at its input in four of the nine samples, and the whole trip point meets
+its 4 mV in five. The trip points before the latch miss their 3 mV only at slow_cold, and the
+smallest chain gain falls below 2.4 in seven of the nine samples. The transition levels of the ramps of samples 1 to 3 give DNL and INL within their
+rows, and sample 4 does not (datasheet).
 
 Split by block. Each block's mismatch was switched off in turn in a diagnostic copy of the netlist
 (``python3 -m leoci.bench split``, benches ``split_latch``, ``split_latch_pair``, ``split_s2`` and
@@ -183,7 +199,9 @@ Split by block. Each block's mismatch was switched off in turn in a diagnostic c
 with its mismatch on and every terminal on VSSA, so that the two mismatch samples draw the same
 devices as the whole converter. A block's part is the whole figure less the figure without its
 mismatch, comparator by comparator and sample by sample, as an rms over the thirty comparators of
-the two samples at typical (2026-12-21).
+the two samples at typical (2026-12-21). These splits were run on the earlier latch (6/0.3 um mirror
+outputs, 1 um equalizer), the 3/0.13 um second-stage pair and the bench's earlier clock driver of
+four MOS, whose samples are other dies than those of the kit-cell drivers.
 
 .. list-table::
    :header-rows: 1
@@ -234,21 +252,60 @@ regeneration pair and switches together about 5 mV. The second stage gives almos
 trip point before the latch (3.3 of 3.8 mV), which the budget puts at 2 mV with A2 = 3.5. The front
 end adds little. The parts add in quadrature to the whole within the spread of two samples.
 
+The same split by device group, on the same earlier circuit with the kit-cell drivers (samples 1 and
+2 at typical, scratch benches of ``python3 -m leoci.bench split`` through ``signoff sim``,
+2026-12-21), gave these parts. The search's 1 mV steps add about 1 mV rms to each latch part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices switched off
+     - trip point before the latch (mV)
+     - latch offset at its input (mV)
+     - whole trip point (mV)
+   * - latch mirror diodes (XM4, XM5)
+     - 0.02
+     - 2.87
+     - 1.11
+   * - latch mirror outputs (XM6, XM7)
+     - 0.00
+     - 1.69
+     - 0.66
+   * - regeneration pair (XM8, XM9)
+     - 0.01
+     - 3.11
+     - 1.20
+   * - second latch (XM12 to XM17)
+     - 0.00
+     - 1.37
+     - 0.52
+   * - second-stage pair (XM1, XM2)
+     - 2.69
+     - 1.91
+     - 3.32
+   * - second-stage loads (XR1, XR2)
+     - 0.34
+     - 1.14
+     - 0.52
+   * - second-stage offset switches and neutralization (XM4, XM5, XC1, XC2)
+     - 0.80
+     - 1.15
+     - 0.89
+
 Bench
 -----
 
 ``benches/latch.sp`` drives one latch with the real clock generator and bias generator, CLK from a
 50 ps-edge source through 50 Ohm and a two-inverter buffer on its own supply, and the clock nets
 loaded as in the converter. Each input comes from a source through 3.4 kOhm, the output resistance of
-the second stage, with the common mode at 0.96 V. The differential input is stepped at the start of
+the second stage, with the common mode at 0.85 V. The differential input is stepped at the start of
 phi2 and returns to zero when phi1 starts. After four cycles at +40 mV the bench runs the memory
 sequence +40, -1, +40, -1, +40, -1, then -40, +1, -40, +1, -40, +1 mV, and reads T 1 ns before and
 0.5 ns after each capturing CLK edge. A staircase of 1 mV steps from -12 to +12 mV and back gives
 the trip point in each direction. PD rises in phi1 after the last conversion.
 
-The block benches were run with the second stage's earlier output common mode of 0.96 V, and the
-reason for the lower common mode is in the design failures (latch input pair in triode). The offsets
-that the model uses are those found in the converter (Offset in the converter).
+The common mode is that of the second-stage outputs at the strobe. The offsets that the model uses
+are those found in the converter (Offset in the converter).
 
 .. list-table::
    :header-rows: 1
@@ -274,8 +331,8 @@ that the model uses are those found in the converter (Offset in the converter).
 Results
 -------
 
-Schematic, runs of ``signoff sim benches/blocks.toml latch --corner CORNER`` (2026-12-21), with
-slow_hot the crossed corner of the crossed-corner notes.
+Schematic, runs of ``signoff sim benches/blocks.toml latch --corner CORNER`` (2026-12-21, input
+common mode 0.85 V), with slow_hot the crossed corner of the crossed-corner notes.
 
 .. list-table::
    :header-rows: 1
@@ -291,20 +348,20 @@ slow_hot the crossed corner of the crossed-corner notes.
      - 0
      - 0
    * - delay_fall_1mv_ps
-     - 448
-     - 594
-     - 395
-     - 663
+     - 498
+     - 793
+     - 382
+     - 664
    * - delay_rise_1mv_ps
-     - 379
-     - 515
-     - 322
-     - 536
+     - 443
+     - 723
+     - 327
+     - 578
    * - delay_rise_40mv_ps
-     - 292
-     - 399
-     - 235
-     - 436
+     - 323
+     - 515
+     - 238
+     - 438
    * - trip_mv
      - 0
      - 0
@@ -316,24 +373,25 @@ slow_hot the crossed corner of the crossed-corner notes.
      - -1
      - -1
    * - latch_current_ua
-     - 31.3
-     - 20.0
-     - 49.2
-     - 28.6
+     - 26.3
+     - 15.6
+     - 44.1
+     - 24.0
    * - pd_current_na
-     - 84
-     - 71
-     - 120
-     - 110
+     - 89
+     - 75
+     - 125
+     - 108
 
-Every small input of the memory sequence is decided by its own sign at the three corners. The strobe
-window is 0.94 ns at slow_cold, so a 1 mV input is resolved with about 0.35 ns to spare there, and
-0.695 ns at slow_hot, where 32 ps are left. T
-settles later than the 0.4 ns of the timing budget, but the capture edge follows the end of the
-strobe by about 2 ns, so setup still holds with over 1 ns to spare. The staircase has steps of 1 mV,
-so a hysteresis of -1 or +1 mV means that both directions switched within one step of each other.
-The power-down current of about 0.1 uA a latch (1.1 to 2.0 uA for fifteen) is more than the leakage
-expected from the off devices and has not been traced; the converter's powerdown row includes it.
+Every small input of the memory sequence is decided by its own sign at the four corners. The strobe
+window is 0.94 ns at slow_cold, so a 1 mV input is resolved with about 0.15 ns to spare there, and
+0.695 ns at slow_hot, where 31 ps are left. The short mirror outputs give less current at slow_cold
+than the 6/0.3 um devices did, which cost 0.2 ns there. T settles later than the 0.4 ns of the
+timing budget, but the capture edge follows the end of the strobe by about 2 ns, so setup still
+holds with over 1 ns to spare. The staircase has steps of 1 mV, so a hysteresis of -1 or +1 mV means
+that both directions switched within one step of each other. The power-down current of about 0.1 uA
+a latch (1.1 to 1.9 uA for fifteen) is more than the leakage expected from the off devices and has
+not been traced; the converter's powerdown row includes it.
 
 Design failures
 ---------------

@@ -27,10 +27,11 @@ so it runs on typed-in timing and gains with no noise (see Results). The referen
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on 1e4919e (2026-12-21): `signoff run
-signoff/leoci.toml` (SIGNOFF PASS, every row met, every fault caught) with three fixed-seed mismatch
-samples at each corner for the rows with samples, and `signoff run signoff/frontend.toml` (SIGNOFF
-PASS). That run took 68.4 minutes (4105 s) and 387.4 CPU-minutes on 8 cores, over the bound of 60
+Every figure below comes from the clean-clone run of `.ci/run` on 92ec562 (2026-12-21): `signoff run
+signoff/leoci.toml` (SIGNOFF OPEN: every row met but dnl_four_samples, which is pending, and every
+fault caught) with three fixed-seed mismatch samples at each corner for the rows with samples and a
+fourth for the linearity rows of four samples, and `signoff run signoff/frontend.toml` (SIGNOFF
+PASS). That run took 74.8 minutes (4488 s) and 474.2 CPU-minutes on 8 cores, over the bound of 60
 minutes and 300 CPU-minutes (`doc/ci.rst`, and the open items of `signoff/pending`). The
 converter benches simulate every analog block as transistors, the front end from its extracted layout
 and the other blocks from their schematics with junction areas and estimated wire loads. SNDR comes
@@ -47,33 +48,36 @@ margin is the distance to the limit on the side that passes.
 | --- | --- | --- | --- | --- | --- |
 | function_typical | 0 code errors | 0, all 16 codes | typical | 0 | met |
 | function | 0 code errors | 0 | every corner | 0 | met |
-| dnl | 0.5 LSB | 0.450 LSB | fast_hot, sample 2 | 0.050 LSB | met |
-| inl | 0.5 LSB | 0.305 LSB | slow_cold, sample 3 | 0.195 LSB | met |
+| dnl | 0.5 LSB | 0.256 LSB | fast_hot, sample 3 | 0.244 LSB | met |
+| dnl_four_samples (project row) | 0.5 LSB | 0.570 LSB | fast_hot, sample 4 | -0.070 LSB | unmet, pending |
+| inl | 0.5 LSB | 0.262 LSB | slow_cold, sample 2 | 0.238 LSB | met |
+| inl_four_samples (project row) | 0.5 LSB | 0.364 LSB | slow_cold, sample 4 | 0.136 LSB | met |
 | missing_codes | 0 | 0 | every sample | 0 | met |
-| sndr (model, see above) | 23 dB | 23.78 dB | typical, sample 3 | 0.78 dB | met on the model as it stands |
-| sndr_nominal (project row, model) | 23 dB | 24.02 dB | typical, no mismatch | 1.02 dB | met on the model as it stands |
-| model_agreement | 0.15 LSB | 0.0625 LSB | typical | 0.0875 LSB | met |
+| missing_codes_four_samples (project row) | 0 | 0 | every sample | 0 | met |
+| sndr (model, see above) | 23 dB | 23.80 dB | slow_cold, sample 3 | 0.80 dB | met on the model as it stands |
+| sndr_nominal (project row, model) | 23 dB | 24.10 dB | typical, no mismatch | 1.10 dB | met on the model as it stands |
+| model_agreement | 0.15 LSB | 0 LSB | typical | 0.15 LSB | met |
 | memory (project row) | every transition within one step | met in all 9 samples | every corner | - | met |
-| wakeup | 40 ns | 12.46 ns | slow_cold | 27.5 ns | met |
+| wakeup | 40 ns | 12.47 ns | slow_cold | 27.5 ns | met |
 | power | 4.5 mW | 3.28 mW | typical | 1.22 mW | met |
-| powerdown_current | 5 uA | 1.93 uA | fast_hot | 3.07 uA | met |
+| powerdown_current | 5 uA | 1.96 uA | fast_hot | 3.04 uA | met |
 | input_capacitance | 350 fF | 334.2 fF | slow_cold | 15.8 fF | met, extracted |
-| fe_phase_margin | 60 deg | 106.3 deg | fast_hot | 46.3 deg | met |
-| s2_phase_margin | 60 deg | 97.5 deg | fast_hot | 37.5 deg | met |
+| fe_phase_margin | 60 deg | 106.2 deg | fast_hot | 46.2 deg | met |
+| s2_phase_margin | 60 deg | 93.5 deg | fast_hot | 33.5 deg | met |
 | bias_startup | 20 ns | 6.00 ns | fast_hot | 14.0 ns | met |
 | k1 (project row) | at least 0.59 | 0.593 | fast_hot | 0.003 | met, extracted |
-| systematic_trip (project row) | 2 mV | 1.81 mV | typical | 0.19 mV | met, extracted |
+| systematic_trip (project row) | 2 mV | 1.96 mV | typical | 0.04 mV | met, extracted |
 | logic_bench | 0 failures | 0 | one corner | 0 | met |
 | logic_reset | 0 unknown bits | 0 | one corner | 0 | met |
 | logic_slack | 0 ns | 0.109 ns (hold) | fast corner, 5% derate | 0.109 ns | met |
 | logic_route | 0 violations | 0 | routed encoder | 0 | met |
-| dnl_350 (stretch, no mismatch) | 0.5 LSB | 0.049 LSB | typical | 0.451 LSB | met |
+| dnl_350 (stretch, no mismatch) | 0.5 LSB | 0.067 LSB | typical | 0.433 LSB | met |
 | frontend input_capacitance (drawn core alone) | 350 fF | 334.2 fF | slow_cold | 15.8 fF | met, extracted |
 
 The front end is drawn as five identical slice tiles, each half with its own 2 x 2 common-centroid
 Cu1 core in a ring of dummies on VSSA, mirrored P and N, interdigitated input pairs and switches with
 the schematic's fingers (`doc/layout.rst`). Without mismatch at typical every trip point before the
-latch lies within 1.76 mV of its level, against +4.5 to +7.4 mV on the first drawn core, and k1 is
+latch lies within 1.96 mV of its level, against +4.5 to +7.4 mV on the first drawn core, and k1 is
 0.593 to 0.655 against 0.49 to 0.54. The slice inputs carry 9.7 to 9.8 fF of wiring, short of the
 6 fF aimed at.
 
@@ -83,15 +87,17 @@ with 0 at the logic bench, second-stage amplifier 6 with its inputs swapped at t
 (the model's SNDR at typical without mismatch), and the switch drains that stop short of their bus
 at LVS.
 
-DNL and INL are met since the offsets were taken in place. The model bench searches every
-comparator's trip point in the converter (fifteen comparators bisected side by side within 1 mV) and
-prints the terms of the offset budget, and the search showed that the latch decided on its mirror
-diodes, which lagged the input by about 0.4 ns and still carried the second stage's early phi2
-transient at the strobe. Shorter mirrors, an equalizer held into phi2 (PHI2D) and a second stage that
-takes its whole drop on its loads brought the transition levels from 10.7 to 3.7 to 7.7 mV one sigma.
-The latch offset in place (up to 11.6 mV at slow_cold against 6 mV), the chain gain with mismatch
-(down to 1.92 against 2.4) and the random trip point before the latch (up to 4.7 mV against 3 mV)
-still miss the plan, and the analysis and attempts are in `doc/latch.rst` and `doc/failures.rst`.
+DNL fails on a fourth mismatch sample. Every converter bench takes its clock from a `sg13g2_buf_4`
+and its power-down from a `sg13g2_buf_1` on VDDD, and with these drivers mismatch sample 4 gives DNL
+0.556 LSB at typical, 0.515 LSB at slow_cold and 0.570 LSB at fast_hot against the 0.5 LSB of the
+specification (rows dnl_four_samples, inl_four_samples and missing_codes_four_samples), with code 9
+about 1.5 LSB wide. Its INL (0.34 to 0.36 LSB) and its codes meet their rows, and samples 1 to 3 give
+DNL 0.13 to 0.26 LSB. The model bench searches every comparator's trip point in the converter
+(fifteen comparators bisected side by side within 1 mV) and prints the terms of the offset budget.
+Latch mirror outputs of 3/0.15 um, a 3 um mirror equalizer and a 4/0.18 um second-stage pair brought
+the whole trip points at typical from 4.35 to 4.65 mV one sigma to 3.18 to 3.58 mV in samples 1 to 3,
+and from 8.48 to 6.22 mV in sample 4, where comparators 9 and 10 keep latch offsets of -19 and
++17 mV at the latch input. The analysis and attempts are in `doc/latch.rst` and `doc/failures.rst`.
 Every open item, with its figure and reason, is in `signoff/pending`.
 
 ## Use
@@ -120,10 +126,10 @@ everything that failed is on the pending list.
 The model benches (`sndr`, `agreement`) and the logic benches (`logic`, `flow`) are commands of
 `signoff/leoci.toml`, so `signoff sim signoff/leoci.toml sndr --corner typical` runs the block
 simulations and the model at one corner, and `benches/logic.sh` and `flow/run.sh` also run on their own.
-The model and its use are described in `doc/model.rst`. Block benches that are no row (clock generator,
-latch, latch offset, the accuracy reference of the ramp, the short ramp that checks the ramp's
-integration settings against its own reference, the long model records, the comparator search with
-one block's mismatch switched off) and six crossed corners
+The model and its use are described in `doc/model.rst`. Block benches that are no row (the comparator
+search alone, clock generator, latch, latch offset, the accuracy reference of the ramp, the short ramp
+that checks the ramp's integration settings against its own reference, the long model records, the
+comparator search with one block's mismatch switched off) and six crossed corners
 are in `benches/blocks.toml`, for example `signoff sim benches/blocks.toml latch --corner slow_hot`.
 `make model-records CORNER=typical` runs the long model records, and `make figures RUN="name"` redraws
 the datasheet's curves from the folders of the last `make signoff` (it installs matplotlib).
